@@ -1,0 +1,49 @@
+.subckt trim_dac trim0 trim1 trim2 trim3 trim4 trim5 cal o1p o1n pbd vdd vss
+
+* UNIT SOURCES
+* Bit k holds 2^k units of W=1 L=5, so every cell has the density of the bias diode.
+XMu0 s0 pbd vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA
+XMu1 s1 pbd vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA
+XMu2 s2 pbd vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 uA
+XMu3 s3 pbd vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; 4 uA
+XMu4 s4 pbd vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; 8 uA
+XMu5 s5 pbd vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=32 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; 16 uA
+XMuh sh pbd vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; half-step cell, 0.25 uA
+
+* STEERING
+* A set bit sends its current into o1n, which raises voutp - voutn.
+XMa0 o1n trim0_b s0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb0 o1p trim0 s0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMa1 o1n trim1_b s1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb1 o1p trim1 s1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMa2 o1n trim2_b s2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb2 o1p trim2 s2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMa3 o1n trim3_b s3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb3 o1p trim3 s3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMa4 o1n trim4_b s4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb4 o1p trim4 s4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMa5 o1n trim5_b s5 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb5 o1p trim5 s5 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* HALF STEP
+* The cell feeds o1p during the search and o1n after it, so the search's residual of
+* minus one to zero steps becomes plus or minus half a step.
+XMha o1n cal sh vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMhb o1p cal_b sh vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* CODE INVERTERS
+XIp0 trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIn0 trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XIp1 trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIn1 trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XIp2 trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIn2 trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XIp3 trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIn3 trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XIp4 trim4_b trim4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIn4 trim4_b trim4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XIp5 trim5_b trim5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIn5 trim5_b trim5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XIpc cal_b cal vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XInc cal_b cal vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+.ends trim_dac

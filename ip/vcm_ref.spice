@@ -1,0 +1,30 @@
+.subckt vcm_ref en vcm vdd vss
+
+* ENABLE
+xinv_n en_b en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; en inverter
+xinv_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; en inverter
+
+* SUPPLY SWITCHES
+* Both switches sit at the rails with full gate drive. They are 50 to 90 Ohm against 78 kOhm of
+* string, and the PMOS is widened to match the NMOS, which keeps vcm within 0.5 mV of VDD/2.
+xsw_top top en_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=48 nf=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; wide for low on-resistance
+xsw_bottom bottom en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide for low on-resistance
+
+* DIVIDER
+* Eight equal segments of 9.8 kOhm, 1 um wide and 29 um long, four on each side of vcm.
+xr_top1 top upper1 vss sky130_fd_pr__res_high_po W=1 L=29 ; upper half
+xr_top2 upper1 upper2 vss sky130_fd_pr__res_high_po W=1 L=29 ; upper half
+xr_top3 upper2 upper3 vss sky130_fd_pr__res_high_po W=1 L=29 ; upper half
+xr_top4 upper3 vcm vss sky130_fd_pr__res_high_po W=1 L=29 ; upper half
+xr_bottom1 vcm lower3 vss sky130_fd_pr__res_high_po W=1 L=29 ; lower half
+xr_bottom2 lower3 lower2 vss sky130_fd_pr__res_high_po W=1 L=29 ; lower half
+xr_bottom3 lower2 lower1 vss sky130_fd_pr__res_high_po W=1 L=29 ; lower half
+xr_bottom4 lower1 bottom vss sky130_fd_pr__res_high_po W=1 L=29 ; lower half
+
+* FILTER
+xcap vcm vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 ; 1.8 pF against 19.6 kOhm, tau near 40 ns
+
+* DISABLED STATE
+xpull vcm en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds vcm at vss while en is low
+
+.ends vcm_ref

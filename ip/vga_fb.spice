@@ -1,0 +1,93 @@
+.subckt vga_fb vinp vinn xp xn outp outn g_sel0 g_sel1 g_sel2 g_sel3 cal vdd vss
+
+* INPUT RESISTORS
+* Every unit is W=3 L=21.8 (2.5 kOhm, 65 um^2), so one unit has a mismatch sigma near
+* 0.26% and the 8:1 ratio stays below 0.3%.
+XRinp vinp ap vss sky130_fd_pr__res_high_po w=3 l=21.8 ; R_in, one unit
+XRinn vinn an vss sky130_fd_pr__res_high_po w=3 l=21.8
+
+* CALIBRATION RESISTORS
+* The two units meet at a floating midpoint (calmid), which is a virtual ground for DM, so the
+* noise gain stays 9. Tied to vcm instead, they closed a CM loop through the 20 kOhm of
+* vcm_ref that ran the outputs to vdd at 1.62 V and -40 C.
+XRcalp calmid cp vss sky130_fd_pr__res_high_po w=3 l=21.8 ; equal to R_in
+XRcaln calmid cn vss sky130_fd_pr__res_high_po w=3 l=21.8
+
+* FEEDBACK STRING, P SIDE
+XRp1 outp fp1 vss sky130_fd_pr__res_high_po w=3 l=21.8 ; tap 1
+XRp2 fp1 fp2 vss sky130_fd_pr__res_high_po w=3 l=21.8 ; tap 2
+XRp3 fp2 fp3 vss sky130_fd_pr__res_high_po w=3 l=21.8
+XRp4 fp3 fp4 vss sky130_fd_pr__res_high_po w=3 l=21.8 ; tap 4
+XRp5 fp4 fp5 vss sky130_fd_pr__res_high_po w=3 l=21.8
+XRp6 fp5 fp6 vss sky130_fd_pr__res_high_po w=3 l=21.8
+XRp7 fp6 fp7 vss sky130_fd_pr__res_high_po w=3 l=21.8
+XRp8 fp7 fp8 vss sky130_fd_pr__res_high_po w=3 l=21.8 ; tap 8
+
+* FEEDBACK STRING, N SIDE
+XRn1 outn fn1 vss sky130_fd_pr__res_high_po w=3 l=21.8
+XRn2 fn1 fn2 vss sky130_fd_pr__res_high_po w=3 l=21.8
+XRn3 fn2 fn3 vss sky130_fd_pr__res_high_po w=3 l=21.8
+XRn4 fn3 fn4 vss sky130_fd_pr__res_high_po w=3 l=21.8
+XRn5 fn4 fn5 vss sky130_fd_pr__res_high_po w=3 l=21.8
+XRn6 fn5 fn6 vss sky130_fd_pr__res_high_po w=3 l=21.8
+XRn7 fn6 fn7 vss sky130_fd_pr__res_high_po w=3 l=21.8
+XRn8 fn7 fn8 vss sky130_fd_pr__res_high_po w=3 l=21.8
+
+* SWITCHES AT THE VIRTUAL GROUND
+* Every gain and input switch is made of units of two fingers (N W=24 L=0.15, P W=12 L=0.35,
+* both LVT). The input switch has eight units and the switch of tap k has 8/k, so
+* R_on,k = k R_on,in and the switches drop out of the gain ratio. A one-finger unit reads
+* 19% high in the models, so no unit has a single finger. The N side carries the switch at
+* VDD/2 and 1.62 V, where the P side is nearly off.
+XSinpn ap cal_b xn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=192 nf=16 ad=55.68 as=55.68 pd=393.28 ps=393.28 ; input switch, 8 units, 57 Ohm at ss cold
+XSinpp ap cal_d xn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96 nf=16 ad=27.84 as=27.84 pd=201.28 ps=201.28
+XSinnn an cal_b xp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=192 nf=16 ad=55.68 as=55.68 pd=393.28 ps=393.28
+XSinnp an cal_d xp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96 nf=16 ad=27.84 as=27.84 pd=201.28 ps=201.28
+XScalpn cp cal_d xn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=48 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32 ; calibration switch, 2 units, only in the offset path
+XScalpp cp cal_b xn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+XScalnn cn cal_d xp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=48 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32
+XScalnp cn cal_b xp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+XSp1n fp1 g0_d xn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=192 nf=16 ad=55.68 as=55.68 pd=393.28 ps=393.28 ; 0 dB, 8 units
+XSp1p fp1 g0_b xn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96 nf=16 ad=27.84 as=27.84 pd=201.28 ps=201.28
+XSp2n fp2 g6_d xn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=96 nf=8 ad=27.84 as=27.84 pd=196.64 ps=196.64 ; 6 dB, 4 units
+XSp2p fp2 g6_b xn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=48 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+XSp4n fp4 g12_d xn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=48 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32 ; 12 dB, 2 units
+XSp4p fp4 g12_b xn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+XSp8n fp8 g18_d xn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16 ; 18 dB, 1 unit
+XSp8p fp8 g18_b xn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XSn1n fn1 g0_d xp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=192 nf=16 ad=55.68 as=55.68 pd=393.28 ps=393.28
+XSn1p fn1 g0_b xp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96 nf=16 ad=27.84 as=27.84 pd=201.28 ps=201.28
+XSn2n fn2 g6_d xp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=96 nf=8 ad=27.84 as=27.84 pd=196.64 ps=196.64
+XSn2p fn2 g6_b xp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=48 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+XSn4n fn4 g12_d xp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=48 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32
+XSn4p fn4 g12_b xp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+XSn8n fn8 g18_d xp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
+XSn8p fn8 g18_b xp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+
+* SWITCH DRIVERS
+* Two inverters a control give the P gate (_b) and the N gate (_d).
+XDcal1p cal_b cal vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDcal1n cal_b cal vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDcal2p cal_d cal_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDcal2n cal_d cal_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDg01p g0_b g_sel0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDg01n g0_b g_sel0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDg02p g0_d g0_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDg02n g0_d g0_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDg61p g6_b g_sel1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDg61n g6_b g_sel1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDg62p g6_d g6_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDg62n g6_d g6_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDg121p g12_b g_sel2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDg121n g12_b g_sel2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDg122p g12_d g12_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDg122n g12_d g12_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDg181p g18_b g_sel3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDg181n g18_b g_sel3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDg182p g18_d g18_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDg182n g18_d g18_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WIRING
+Cw_xp xp vss 40f ; estimated wire load, switch bus at the OTA input
+Cw_xn xn vss 40f ; estimated wire load, switch bus at the OTA input
+.ends vga_fb

@@ -1,0 +1,51 @@
+BUILD     := ../build
+COSIM     := $(BUILD)/vga_cal_cosim.so
+COSIM_OBJ := $(BUILD)/cosim
+SOURCES   := vga_cal.sv
+IVERILOG  := iverilog -g2012 -Wall -Wno-timescale
+
+.PHONY: all cosim logic reset lint smoke clean
+
+all: lint logic reset cosim
+
+# COSIM LIBRARY
+# vlnggen names its output after a .v source only, so with .sv sources it
+# writes .so and _obj_dir. The library is renamed after the build.
+cosim: $(COSIM)
+
+$(COSIM): vga_cal_cosim.sv $(SOURCES)
+	rm -rf $(COSIM_OBJ) $@
+	mkdir -p $(COSIM_OBJ)
+	cd $(COSIM_OBJ) && ngspice vlnggen -- --build-jobs 1 --top-module vga_cal_cosim \
+		$(abspath vga_cal_cosim.sv $(SOURCES)) > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	@test -f $(COSIM_OBJ)/.so || { cat $(COSIM_OBJ)/vlnggen.log; \
+		echo "vlnggen produced no library"; exit 1; }
+	mv $(COSIM_OBJ)/.so $@
+
+# LOGIC BENCHES
+# A target fails unless its bench prints a zero figure.
+logic: $(SOURCES) tb_vga_cal.sv
+	mkdir -p $(BUILD)
+	$(IVERILOG) -o $(BUILD)/tb_vga_cal.vvp tb_vga_cal.sv $(SOURCES)
+	vvp -n $(BUILD)/tb_vga_cal.vvp | tee $(BUILD)/tb_vga_cal.log
+	@grep -q '^failures = 0$$' $(BUILD)/tb_vga_cal.log
+
+reset: $(SOURCES) tb_vga_cal_reset.sv
+	mkdir -p $(BUILD)
+	$(IVERILOG) -o $(BUILD)/tb_vga_cal_reset.vvp tb_vga_cal_reset.sv $(SOURCES)
+	vvp -n $(BUILD)/tb_vga_cal_reset.vvp | tee $(BUILD)/tb_vga_cal_reset.log
+	@grep -q '^reset_unknowns = 0$$' $(BUILD)/tb_vga_cal_reset.log
+
+lint:
+	verilator --lint-only -Wall --top-module vga_cal_cosim vga_cal_cosim.sv $(SOURCES)
+
+# The deck opens the library by a path relative to the repository root.
+smoke: $(COSIM)
+	cd .. && ngspice -b benches/cosim_smoke.sp | tee build/cosim_smoke.log
+	@grep -q '^cal_clocks = 49$$' $(BUILD)/cosim_smoke.log
+	@grep -q '^code = 31$$' $(BUILD)/cosim_smoke.log
+
+clean:
+	rm -rf $(COSIM_OBJ) $(COSIM) $(BUILD)/tb_vga_cal*.vvp $(BUILD)/tb_vga_cal*.log \
+		$(BUILD)/cosim_smoke.log
