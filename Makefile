@@ -16,13 +16,15 @@ cal: cosim
 # TESTS
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/pip install --quiet pytest
+	$(VENV)/bin/pip install --quiet pytest numpy
 
 pytest: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
 
-signoff: cosim
-	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
+# The sfdr post runs python3 from the environment, which holds numpy.
+signoff: cosim $(VENV)/bin/pytest
+	@for config in $(CONFIGS); do echo "== $$config"; \
+	  PATH=$(abspath $(VENV))/bin:$$PATH signoff run $$config || exit 1; done
 
 test: pytest signoff
 	@cat signoff/pending

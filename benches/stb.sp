@@ -29,6 +29,10 @@ Xref vdd vcm vdd 0 vcm_ref
 Cp outp 0 2p
 Cn outn 0 2p
 
+* The loop has a second, dead state with both outputs at 0 V (startup.sp), so the operating
+* point is steered to the working one from outputs near mid-supply.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+
 * PROBES
 * Tian's method: a series voltage source and a shunt current source at each break.
 Vdp xp xpo dc 0 ac 0

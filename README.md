@@ -1,0 +1,142 @@
+# Nosvel
+
+Nosvel is a fully differential baseband variable-gain amplifier for a low-IF receiver, on the
+SKY130 1.8 V devices. It gives 0, 6, 12 or 18 dB into 2 pF per output, from 1.62 to 1.98 V and
+-40 to 85 C. At power-up it trims its own offset: a StrongARM comparator reads the sign of the
+output, and a 6-bit successive-approximation search in SystemVerilog sets a current DAC in the
+first stage of the OTA. In simulation the logic runs inside ngspice through d_cosim and Verilator.
+
+This first cut holds every block as schematic transistors. Nothing is drawn yet, so every figure
+below comes from the schematic.
+
+## Block diagram
+
+```
+          vga_fb                               vga_core
+ vinp ─Rin─┐                         ┌─────────────────────────┐
+           ├─[sw]──── xp ───────────>│ OTA, two-stage Miller   ├──┬── voutp ──┬── 2 pF
+ calmid ─Rcal─[cal]┘                 │ CMFB <── vcm (vcm_ref)  │  │           │
+           ┌─[sw]──── xn ───────────>│ trim DAC <── trim[5:0]  ├──┼── voutn ──┼── 2 pF
+ vinn ─Rin─┘  (calmid ─Rcal─[cal])   │ bias <── ibias, en      │  │           │
+                                     └─────────────────────────┘  │     ┌─────┴─────┐
+ xp, xn <──[sw, g_sel]── taps of the feedback string, gain 1, 2, 4, 8┘     │  sa_comp  ├──> cmp
+                                                                        └─────┬─────┘
+                                                                           cmp_clk
+ vga_cal (logic): clk, rst_n, en, gain[1:0], cmp ──> g_sel[3:0], cal, trim[5:0], cmp_clk, done
+```
+
+Every gain switch sits at the OTA's virtual ground, so none carries the signal swing. During
+calibration the input resistors are opened at the OTA inputs and a matched resistor from a
+floating midpoint keeps the noise gain at 9, as at 18 dB.
+
+| cell | file | contents |
+|---|---|---|
+| vga_core | ip/ota.spice, ip/cmfb.spice, ip/trim_dac.spice, ip/bias.spice, ip/vga_core.spice | two-stage Miller OTA, CMFB amplifier with its start-up device, 6-bit trim DAC, bias |
+| vga_fb | ip/vga_fb.spice | input, calibration and feedback res_high_po units, LVT switches, drivers |
+| vcm_ref | ip/vcm_ref.spice | VDD/2 divider with MIM filter |
+| sa_comp | ip/sa_comp.spice | StrongARM comparator and SR latch |
+| vga | ip/vga.spice | top level of the four cells |
+| vga_cal | rtl/vga_cal.sv | calibration sequencer; rtl/vga_cal_cosim.sv is its d_cosim wrapper |
+
+## Ports
+
+| port | dir | function |
+|---|---|---|
+| vinp, vinn | in | differential input, common mode VDD/2, 2.5 kOhm per side |
+| voutp, voutn | out | differential output, 2 pF per side, common mode VDD/2 |
+| vdd, vss | supply | 1.62 to 1.98 V |
+| ibias | in | 10 uA reference current |
+| en | in | enable; low turns every bias off |
+| g_sel0..g_sel3 | in | one-hot tap select: 0, 6, 12, 18 dB |
+| cal | in | high during calibration |
+| trim0..trim5 | in | trim DAC code, trim5 the MSB |
+| cmp_clk | in | comparator clock, evaluates when high |
+| cmp | out | comparator decision, 1 when voutp > voutn |
+
+vga_cal waits for a synchronised en, lets the amplifier settle for 12 clocks, searches six bits
+at six clocks a bit, holds the code after done, stops cmp_clk and then lets g_sel follow gain.
+
+## Results
+
+Run: `signoff run signoff/vga.toml`, 2026-12-24, on the schematic (no layout is extracted yet).
+Verdict: SIGNOFF OPEN, with every failing item on signoff/pending. Worst value over the corners
+tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R
+and C), unless the row names fewer.
+
+| row | figure | limit | worst (where) | status | source |
+|---|---|---|---|---|---|
+| residual_offset_yield | share of 20 mismatch samples within +-2 mV, 1.62 V, -40 C | >= 0.95 | 1.0 (all corners) | met | schematic |
+| residual_offset_yield_1mv | same within +-1 mV (stretch) | >= 0.95 | 0.9 (ff_hot) | missed, stretch; listed | schematic |
+| cal_typical | residual input offset after calibration, tt | -2 to 2 mV | -0.059 mV | met | schematic |
+| cal_corners | same, every corner | -2 to 2 mV | -0.112 mV (ss_cold) | met | schematic |
+| cal_clocks | clocks from reset release to done | <= 64 | 52 | met | schematic |
+| power | supply power after calibration, 18 dB, tt | <= 3 mW | 1.79 mW | met | schematic |
+| gain_0db | gain error at 100 kHz | +-0.3 dB | -0.104 dB (ff_hot) | met | schematic |
+| gain_6db | gain error at 100 kHz | +-0.3 dB | -0.071 dB (ff_hot) | met | schematic |
+| gain_12db | gain error at 100 kHz | +-0.3 dB | -0.058 dB (ff_hot) | met | schematic |
+| gain_18db | gain error at 100 kHz | +-0.3 dB | -0.068 dB (ff_hot) | met | schematic |
+| bandwidth_18db | -3 dB bandwidth at 18 dB | >= 4 MHz | 7.18 MHz (ss_cold) | met | schematic |
+| sfdr_18db | SFDR, 1.0 Vppd at 332 kHz, N = 1024 | >= 60 dBc | 81.0 dBc (ss_cold) | met | schematic |
+| noise_18db | input noise at 1 MHz, 18 dB, .noise (stretch) | <= 14 nV/rtHz | 12.0 (ff_hot) | met | schematic |
+| phase_margin_dm | differential loop at 0 dB | >= 55 deg | 82.0 deg (ff_hot) | met | schematic |
+| phase_margin_cm | CMFB loop | >= 55 deg | 91.7 deg (ff_hot) | met | schematic |
+| cm_settling | output CM within 5 mV, from enable | <= 1 us | 0.58 us (ss_cold) | met | schematic |
+| model_sfdr_agreement | model SFDR less transistor SFDR | +-3 dB | not measured | pending: no model yet | - |
+| logic_bench | failures of the logic bench | 0 | 0 | met | RTL, Icarus |
+| logic_reset | unknown outputs after reset | 0 | 0 | met | RTL, Icarus |
+| flow_setup_slack | routed logic, slow and fast, 5% derate | >= 0 ns | not measured | pending: no flow yet | - |
+| flow_hold_slack | same, hold | >= 0 ns | not measured | pending: no flow yet | - |
+| flow_violations | routing DRC and antenna | 0 | not measured | pending: no flow yet | - |
+| startup_recovery (project row) | 0 dB VGA from 0 V outputs recovers | >= 1 | 1 (all corners) | met | schematic |
+
+The calibration at tt ends with code 32 (100000) from a raw offset of -0.43 mV at the pins at
+0 dB (nominal devices, no mismatch). Per gain after done: -0.033, -0.037, -0.044 and -0.059 mV
+at 18, 12, 6 and 0 dB, input-referred.
+
+The noise figure is .noise of the continuous-time amplifier; ngspice has no periodic noise
+analysis, and the comparator and logic are idle after calibration.
+
+The planted fault (tests/faults/comparator_inputs_swapped.patch) makes cal_typical fail, and the
+run catches it.
+
+## Set-up and use
+
+Two commands do all the work on a fresh machine of this kind, from the project's root:
+
+    make cal      # builds the d_cosim library and runs the calibration at tt: prints residual_mv and code
+    make test     # pytest of the spectrum code, then signoff run on every configuration in signoff/
+
+`.ci/run` installs what these use (apt: make, patch; pip, in build/venv: pytest, with numpy
+from the system) and calls `make test`. The project needs these tools on the machine: ngspice
+45 with d_cosim and `ngspice vlnggen`, Verilator, Icarus Verilog, Python 3 with numpy, the
+SKY130 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN.
+
+What is not met or not built yet is in signoff/pending, which `make test` prints.
+
+Outside CI:
+
+    make switch   # R_on of the input switch against node voltage, ss, 1.62 V, -40 C
+    make blocks   # the comparator and vcm_ref block benches
+
+## Records
+
+- Switch bench (`make switch`, schematic, ss, 1.62 V, -40 C): R_on of one input switch is
+  46.8 Ohm at 0.81 V and at most 218 Ohm at 0.95 V; the 18 dB tap switch reads 8.04 times
+  R_on,in.
+- CPU time, this machine (8 cores, one ngspice thread a run): one cal run at ss_cold,
+  `signoff sim signoff/vga.toml cal --corner ss_cold --samples 0`, 29 s; one SFDR run,
+  `signoff sim signoff/vga.toml sfdr --corner tt`, 10.6 s.
+- CI: the whole `.ci/run` on a fresh clone took CI_WALL_TIME on this machine.
+
+## Layout of the tree
+
+| folder | contents |
+|---|---|
+| ip/ | SPICE subcircuits, one block a file |
+| rtl/ | vga_cal and its d_cosim wrapper, logic and reset benches, Makefile |
+| benches/ | ngspice decks: ac, stb, startup, cal, sfdr, noise, switch, block benches |
+| nosvel/ | spectrum.py: SFDR, HD2, HD3, THD, SNR, SINAD, ENOB of a coherent record |
+| tests/ | pytest cases of the spectrum code, their inputs and generator, planted faults |
+| signoff/ | vga.toml, the specification's vga.limits.toml (unchanged copy), pending |
+| doc/ | design_review.rst, notes/ on each design failure met |
