@@ -11,7 +11,8 @@ Nosvel VGA power-up offset calibration with the SAR logic in the loop
 .include ../ip/sa_comp.spice
 .include ../ip/vga.spice
 .param vdd=1.8
-.param cal_lib="$ROOT/build/vga_cal_cosim.so"
+* The library path is quoted on the .model line itself: ngspice keeps the case of a quoted
+* string there, but lowercased it when it came through a .param.
 .options num_threads=1
 
 * SUPPLIES
@@ -49,7 +50,7 @@ Xbg0 g0_r 0 0 vdig vdig gain0 sky130_fd_sc_hd__buf_2
 * LOGIC
 .model to_digital adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=0.1n fall_delay=0.1n
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n
-.model cal_logic d_cosim simulation={cal_lib}
+.model cal_logic d_cosim simulation="$ROOT/build/vga_cal_cosim.so"
 Xbcmp cmp 0 0 vdig vdig cmp_b sky130_fd_sc_hd__buf_2
 a_in [clk rst_n en gain1 gain0 cmp_b] [clk_d rst_n_d en_d gain1_d gain0_d cmp_d] to_digital
 a_cal [cmp_d gain1_d gain0_d en_d rst_n_d clk_d]

@@ -3,9 +3,8 @@ Smoke test of the vga_cal d_cosim library
 .options num_threads=1
 
 * d_cosim opens a relative path against the working directory, so the deck
-* runs from the repository root. A run from elsewhere sets cal_lib to
-* $ROOT/build/vga_cal_cosim.so.
-.param cal_lib = "./build/vga_cal_cosim.so"
+* runs from the repository root. The path is quoted on the .model line, where
+* ngspice keeps its case.
 .param vdd = 1.8
 
 * STIMULUS
@@ -20,7 +19,7 @@ vcmp cmp 0 PWL(0 {vdd} 3u {vdd} 3.001u 0)
 .model to_digital adc_bridge in_low=0.7 in_high=1.1 rise_delay=0.1n fall_delay=0.1n
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=0.2e-9 t_fall=0.2e-9
-.model cal_logic d_cosim simulation={cal_lib}
+.model cal_logic d_cosim simulation="./build/vga_cal_cosim.so"
 
 a_in [clk rst_n en gain1 gain0 cmp] [clk_d rst_n_d en_d gain1_d gain0_d cmp_d] to_digital
 
