@@ -127,7 +127,7 @@ Outside CI:
 - CPU time, this machine (8 cores, one ngspice thread a run): one cal run at ss_cold,
   `signoff sim signoff/vga.toml cal --corner ss_cold --samples 0`, 29 s; one SFDR run,
   `signoff sim signoff/vga.toml sfdr --corner tt`, 10.6 s.
-- CI: the whole `.ci/run` on a fresh clone took CI_WALL_TIME on this machine.
+- CI: the whole `.ci/run` on a fresh clone took 265 s of wall time on this machine (2026-12-24, ending SIGNOFF OPEN with the rows of signoff/pending open).
 
 ## Layout of the tree
 
