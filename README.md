@@ -106,8 +106,7 @@ Two commands do all the work on a fresh machine of this kind, from the project's
     make cal      # builds the d_cosim library and runs the calibration at tt: prints residual_mv and code
     make test     # pytest of the spectrum code, then signoff run on every configuration in signoff/
 
-`.ci/run` installs what these use (apt: make, patch; pip, in build/venv: pytest, with numpy
-from the system) and calls `make test`. The project needs these tools on the machine: ngspice
+`.ci/run` installs what these use (apt: make, patch; pip, in build/venv: pytest and numpy) and calls `make test`. The project needs these tools on the machine: ngspice
 45 with d_cosim and `ngspice vlnggen`, Verilator, Icarus Verilog, Python 3 with numpy, the
 SKY130 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN.

@@ -10,3 +10,8 @@ The CMFB block has a start-up device. An NMOS detector on the sensed output CM a
 pull-up holds node st high while the output CM is below about one VT, and st turns on two
 pull-downs on the stage-1 outputs. In normal operation st sits near 20 mV. The startup bench
 now starts every VGA from discharged outputs and prints `recover_0db`.
+
+The stb bench met the same two states: at ss_cold its operating point did not converge
+directly and ngspice fell back to a transient operating point, which may settle in either. A
+`.nodeset` of both outputs at VDD/2 now steers it to the working state, and the fallback is gone
+from its log.
