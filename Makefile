@@ -1,8 +1,8 @@
 PYTHON ?= python3
 VENV   := build/venv
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim cal test pytest signoff switch blocks clean
+.PHONY: all cosim cal test pytest signoff switch blocks crossings clean
 
 all: cosim
 
@@ -30,14 +30,27 @@ test: pytest signoff
 	@cat signoff/pending
 
 # OUTSIDE CI
+# Both targets copy the kit's spinit into the run folder first: without it plain ngspice
+# reads W with nf and the micron scale differently, and gives no error.
 switch:
 	mkdir -p build/switch
+	cp $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit build/switch/.spiceinit
 	cd build/switch && ngspice -b ../../benches/switch.sp | tee switch.log | grep ' = '
 
 blocks:
 	mkdir -p build/blocks
+	cp $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit build/blocks/.spiceinit
 	cd build/blocks && ngspice -b ../../benches/sa_comp.sp | grep ' = '
 	cd build/blocks && ngspice -b ../../benches/vcm_ref.sp | grep ' = '
+
+# Each bench of the crossings at each of its corners, one run at a time; a failed run is
+# printed and the next one goes on.
+CROSSINGS := cal sfdr stb startup headroom
+crossings: cosim $(VENV)/bin/pytest
+	@for bench in $(CROSSINGS); do for corner in sf_cold fs_cold ff_low_hot; do \
+	  PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/crossings.toml $$bench \
+	    --corner $$corner --samples 0 2>&1 | grep "^$$bench " || echo "$$bench $$corner: no figures"; \
+	done; done
 
 clean:
 	rm -rf build

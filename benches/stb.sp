@@ -1,37 +1,51 @@
-Nosvel VGA loop gain of the differential loop at 0 dB and of the CMFB loop
+Nosvel VGA loop gain of the differential loop at 0 dB and of the CMFB loop, and the output CM step
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/ota.spice
 .include ../ip/cmfb.spice
 .include ../ip/trim_dac.spice
 .include ../ip/bias.spice
+.include ../ip/vga_core.spice
 .include ../ip/vga_fb.spice
 .include ../ip/vcm_ref.spice
 .param vdd=1.8
+.param istep=5u
 .options num_threads=1
 
-* SUPPLY AND BIAS
+* SUPPLY
 Vdd vdd 0 {vdd}
-Ib vdd ibias 10u
 
-* INPUT
+* VGA AT 0 DB THROUGH THE CORE'S PORTS
+* Trim at mid-scale. The differential loop and the CM step reach vga_core only through its ports,
+* so they run on the extracted core as well.
+Ib vdd ibias 10u
 Vsp vinp 0 {vdd/2}
 Vsn vinn 0 {vdd/2}
-
-* CIRCUIT
-* The cells of vga_core are placed one by one, so that probes can sit at the OTA inputs
-* and at the OTA outputs. Trim at mid-scale, 0 dB.
-Xbias ibias vdd en_b nb pb pbd vdd 0 bias
-Xota xpo xno outpo outno o1p o1n vctrl nb pb vdd 0 ota
-Xcmfb outp outn vcm vctrl o1p o1n nb pb vdd en_b vdd 0 cmfb
-Xdac 0 0 0 0 0 vdd 0 o1p o1n pbd vdd 0 trim_dac
+Xcore xpo xno outp outn vcm ibias vdd 0 0 0 0 0 vdd 0 vdd 0 vga_core
 Xfb vinp vinn xp xn outp outn vdd 0 0 0 0 vdd 0 vga_fb
 Xref vdd vcm vdd 0 vcm_ref
 Cp outp 0 2p
 Cn outn 0 2p
 
+* VGA AT 0 DB FROM THE CORE'S CELLS
+* The CM loop is broken at the OTA outputs, inside vga_core, so this copy places the cells
+* of vga_core one by one. They are not listed cells, so signoff keeps them from the includes
+* above even once vga_core is simulated from its layout.
+Ib_cells vdd cells_ibias 10u
+Vsp_cells cells_vinp 0 {vdd/2}
+Vsn_cells cells_vinn 0 {vdd/2}
+Xbias cells_ibias vdd cells_en_b cells_nb cells_pb cells_pbd vdd 0 bias
+Xota cells_xp cells_xn cells_outpo cells_outno cells_o1p cells_o1n cells_vctrl cells_nb cells_pb vdd 0 ota
+Xcmfb cells_outp cells_outn cells_vcm cells_vctrl cells_o1p cells_o1n cells_nb cells_pb vdd cells_en_b vdd 0 cmfb
+Xdac 0 0 0 0 0 vdd 0 cells_o1p cells_o1n cells_pbd vdd 0 trim_dac
+Xfb_cells cells_vinp cells_vinn cells_xp cells_xn cells_outp cells_outn vdd 0 0 0 0 vdd 0 vga_fb
+Xref_cells vdd cells_vcm vdd 0 vcm_ref
+Cp_cells cells_outp 0 2p
+Cn_cells cells_outn 0 2p
+
 * The loop has a second, dead state with both outputs at 0 V (startup.sp), so the operating
 * point is steered to the working one from outputs near mid-supply.
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(cells_outp)={vdd/2} v(cells_outn)={vdd/2}
++ v(xp)={vdd/2} v(xn)={vdd/2} v(cells_xp)={vdd/2} v(cells_xn)={vdd/2}
 
 * PROBES
 * Tian's method: a series voltage source and a shunt current source at each break.
@@ -41,12 +55,19 @@ Idp 0 xp dc 0 ac 0
 Idn 0 xn dc 0 ac 0
 * The CM loop is broken at the OTA outputs, because the tail also feeds the output CM back
 * through the input CM. A break at vctrl would read that inner loop as a sign error.
-Vcp outpo outp dc 0 ac 0
-Vcn outno outn dc 0 ac 0
-Icp 0 outpo dc 0 ac 0
-Icn 0 outno dc 0 ac 0
+Vcp cells_outpo cells_outp dc 0 ac 0
+Vcn cells_outno cells_outn dc 0 ac 0
+Icp 0 cells_outpo dc 0 ac 0
+Icn 0 cells_outno dc 0 ac 0
+
+* CM CURRENT STEP
+* Equal currents into both outputs of the port-level copy, from 100 ns.
+Istp 0 outp dc 0 pulse(0 {istep} 100n 1n 1n 10u 20u)
+Istn 0 outn dc 0 pulse(0 {istep} 100n 1n 1n 10u 20u)
 
 .control
+save xp vdp#branch cells_outpo vcp#branch outp outn
+
 * DIFFERENTIAL LOOP
 alter vdp ac = 1
 alter vdn ac = -1
@@ -78,17 +99,19 @@ end
 alter vcp ac = 1
 alter vcn ac = 1
 ac dec 40 1k 2G
-let v3 = v(outpo)
+let v3 = v(cells_outpo)
 let i3 = i(vcp)
 alter vcp ac = 0
 alter vcn ac = 0
 alter icp ac = 1
 alter icn ac = 1
 ac dec 40 1k 2G
-let tc = -1/(1-1/(2*(ac3.i3*v(outpo) - ac3.v3*i(vcp)) + ac3.v3 + i(vcp)))
+let tc = -1/(1-1/(2*(ac3.i3*v(cells_outpo) - ac3.v3*i(vcp)) + ac3.v3 + i(vcp)))
 let tcm = mag(tc)
 let tcp = 180/pi*cph(tc)
 let tc_lf = real(tc[0])
+alter icp ac = 0
+alter icn ac = 0
 meas ac fc_cm when tcm=1 fall=1
 meas ac ph_cm find tcp at=fc_cm
 let pm_cm = 180 + ph_cm
@@ -98,5 +121,28 @@ if tc_lf > 10
   let fc_cm_mhz = fc_cm / 1e6
   echo "fc_cm_mhz = $&fc_cm_mhz"
 end
+
+* CM STEP
+* The output CM jumps at once and the loop pulls it back, so the overshoot is the swing past
+* the final value and the 1% band is 1% of the peak deviation, both against that deviation.
+tran 0.1n 1u
+let cm = (v(outp) + v(outn)) / 2
+meas tran cm_after avg cm from=0.8u to=1u
+meas tran cm_top max cm from=100n to=1u
+meas tran t_top max_at cm from=100n to=1u
+meas tran cm_low min cm from=$&t_top to=1u
+let deviation = cm_top - cm_after
+let band = 0.01 * deviation
+let cm_error = abs(cm - cm_after)
+meas tran t_settled when cm_error=$&band cross=last from=100n to=1u
+let cm_step_peak_mv = 1e3 * deviation
+let cm_step_overshoot_pct = 0
+if cm_low < cm_after
+  let cm_step_overshoot_pct = 100 * (cm_after - cm_low) / deviation
+end
+let cm_step_settle_ns = 1e9 * (t_settled - 100n)
+echo "cm_step_peak_mv = $&cm_step_peak_mv"
+echo "cm_step_overshoot_pct = $&cm_step_overshoot_pct"
+echo "cm_step_settle_ns = $&cm_step_settle_ns"
 .endc
 .end

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed once before design work by reading it against the specification and
 the kit's models. Each finding below has a fix in the design and a run that covers it. The
 second table holds two later cases worked through the plan, each tried on the circuit by the
-shortest simulation that shows it.
+shortest simulation that shows it. The third holds the review of the first circuit.
 
 Plan findings
 -------------
@@ -26,7 +26,7 @@ Plan findings
      - Every switch sits at the virtual ground. All are LVT transmission gates built from
        units of two fingers, with 8/k units for tap k, so R_on,k = k R_on,in.
      - ``sfdr`` at every corner. ``make switch`` at ss, 1.62 V, -40 C: R_on,in is
-       46.8 Ohm at 0.81 V and the 18 dB switch reads 8.04 times that.
+       65.0 Ohm at 0.81 V and the 18 dB switch reads 8.03 times that.
    * - 2
      - d_cosim holds its outputs at zero until its first step, so the operating point would
        see g_sel = 0000 with the OTA open loop. Verilator's two-state registers miss a reset
@@ -107,3 +107,81 @@ Later cases
        high, returns to waiting if en falls before done, and keeps trim after done.
      - ``make -C rtl logic``: late enable 10 us after reset release, and en dropped
        mid-search.
+
+Review of the first circuit
+---------------------------
+
+The landed first circuit was read and simulated with the kit's spinit, at tt unless a corner is
+named. Each case below was reproduced on that circuit before the repair, and the run named in
+the last column holds it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - The trim DAC was not binary. At 18 dB the step was 0.61 mV for the LSB but -0.46 mV
+       at codes 15 to 16, 31 to 32 and 47 to 48 (DNL -2.16 LSB), because the bits were
+       fingers of 1 to 8 um and the pfet's current per um depends on finger width.
+     - serious
+     - Every source is one finger of W=1 L=5: a unit is two fingers, bit k is 2^k units, the
+       half-step cell one finger and the bias diode 32 fingers.
+     - ``trim``: DNL -0.05 to +0.03 LSB at the three corners (rows ``trim_dnl_low``,
+       ``trim_dnl_high``).
+   * - 12
+     - The trim step followed 1/gm1 of a pair near weak inversion: 0.40 mV at tt and 0.34 mV
+       at ss_cold, a span of +-12.6 mV against about +-16 mV.
+     - serious
+     - I_u sized for the new pair's gm1: 10 uA into 32 diode fingers, 0.625 uA a unit.
+     - ``trim``: step 0.53 mV and span +-16.7 mV at tt, +-14.2 mV at ss_cold (rows
+       ``trim_step_typical``, ``trim_span_*``).
+   * - 13
+     - The regular pfet diodes of the CMFB and the load line needed 1.34 to 1.38 V cold. At
+       ss_cold the CMFB tail had 0.12 V and the main tail 0.16 V, and the output CM sat
+       19.4 mV from VDD/2.
+     - serious
+     - Every first-stage and CMFB PMOS is LVT, the CMFB pair is wider, the main pair is
+       W=320 at 120 uA a side, and the CM error is re-nulled with a 50 uA CMFB tail.
+     - ``headroom`` at 18 dB and in calibration mode: tails and CMFB pair at least 0.21 V,
+       CM error within 0.8 mV at the three corners (rows ``*_headroom``,
+       ``output_cm_error``), and in ``make crossings``.
+   * - 14
+     - The open-loop gain with the 0 dB load was 47 dB at tt and 44 dB at ff_hot: the LVT pair
+       at L=0.5 has gds/Id near 0.2 /V, and the 2.5 kOhm feedback load left stage 2 a gain of
+       3.7.
+     - serious
+     - Stage 1 cascoded, with the cascode gate one diode above the tail; long fixed loads;
+       stage 2 at 400 uA with a wider L=1 device.
+     - ``ol_gain`` of the core alone: 63.2 to 70.9 dB (row ``open_loop_gain`` in
+       ``signoff/vga_core.toml``); ``gain_mismatch_*`` rows in 20 samples.
+   * - 15
+     - ``make switch`` and ``make blocks`` ran plain ngspice without the kit's spinit, so the
+       input switch read 46.8 Ohm instead of 65 Ohm.
+     - minor
+     - Both targets copy the spinit into their run folder.
+     - The records in the README.
+   * - 16
+     - vcm_ref's supply switches and the comparator's pair and tail carried one finger's
+       junction area for the whole device.
+     - minor
+     - Whole-width areas and perimeters.
+     - Reading. The cal figures did not move.
+   * - 17
+     - The differential loop crossed at 31 to 70 MHz beside a nulling zero near 25 to 30 MHz,
+       so the margin rested on poles that extraction moves.
+     - minor
+     - The nulling resistor is sized near 1/gm2 with stage 2's new gm. The stb deck breaks the
+       differential loop at the core's ports, and adds a CM step through the ports, so both
+       run on the extracted core. The CM loop's inner break stays on the schematic cells.
+     - ``stb``: 61 to 78 degrees, crossover 27 to 34 MHz; CM step overshoot 2 to 5 %.
+   * - 18
+     - Comments that the runs contradicted: the reference density in bias.spice, the DAC's
+       unit widths, and a CM error of 0.25 mV in a note.
+     - minor
+     - Each comment and note rewritten after the repairs.
+     - Reading.

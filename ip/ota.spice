@@ -1,25 +1,36 @@
 .subckt ota inp inn outp outn o1p o1n vctrl nb pb vdd vss
 
 * INPUT PAIR
-XM1 o1p inp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=80 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 ; LVT and wide, so the tail keeps 0.2 V at 0.81 V input CM and ss cold
-XM2 o1n inn tail vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=80 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
-XM3 tail nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=240 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92 ; 300 uA, 30 units
+XM1 d1p inp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=320 nf=32 ad=92.8 as=92.8 pd=658.56 ps=658.56 ; LVT and wide, so the tail keeps 0.2 V at 0.81 V input CM and ss cold
+XM2 d1n inn tail vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=320 nf=32 ad=92.8 as=92.8 pd=658.56 ps=658.56
+XM3 tail nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=100 nf=25 ad=29 as=29 pd=214.5 ps=214.5 ; 250 uA, 25 units
+
+* CASCODES
+* The LVT pair has little output resistance, so it is cascoded. The cascode gate sits one
+* regular-VT diode above the tail, which keeps the pair drains about 0.2 V above its
+* source at every input CM and corner.
+XM12 o1p vcas d1p vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=160 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
+XM13 o1n vcas d1n vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=160 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
+XMcs vcas pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 10 uA, one fixed-load finger
+XMcb vcas vcas tail vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; returns its 10 uA through the tail
 
 * FIRST-STAGE LOADS
-XM4 o1p pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=30 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74 ; fixed half, 75 uA
-XM5 o1n pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=30 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74
-XM6 o1p vctrl vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=3 ad=4.64 as=4.64 pd=33.74 ps=33.74 ; CMFB half, 16/6 of the CMFB diode, which nulls the CM error at 75 uA less the DAC share
-XM7 o1n vctrl vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=3 ad=4.64 as=4.64 pd=33.74 ps=33.74
+* The fixed part carries most of the current in long fingers for output resistance. The
+* CMFB part is short, so that the pole at vctrl stays far above the CM crossover.
+XM4 o1p pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=140 nf=7 ad=40.6 as=40.6 pd=284.06 ps=284.06 ; fixed part, 70 uA, fingers of the bias diode
+XM5 o1n pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=140 nf=7 ad=40.6 as=40.6 pd=284.06 ps=284.06
+XM6 o1p vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=30 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74 ; CMFB part, equal to the CMFB diode: 120 uA less 70 fixed and the DAC share
+XM7 o1n vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=30 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74
 
 * SECOND STAGE
-XM8 outp o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48 ; LVT keeps the stage-1 outputs near 0.9 V at 1.62 V, 250 uA
-XM9 outn o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
-XM10 outp nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=200 nf=20 ad=58 as=58 pd=411.6 ps=411.6 ; 250 uA, 25 units
-XM11 outn nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=200 nf=20 ad=58 as=58 pd=411.6 ps=411.6
+XM8 outp o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=240 nf=12 ad=69.6 as=69.6 pd=486.96 ps=486.96 ; wide for gm against the 2.5 kOhm feedback load, 400 uA
+XM9 outn o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=240 nf=12 ad=69.6 as=69.6 pd=486.96 ps=486.96
+XM10 outp nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=160 nf=40 ad=46.4 as=46.4 pd=343.2 ps=343.2 ; 400 uA, 40 units
+XM11 outn nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=160 nf=40 ad=46.4 as=46.4 pd=343.2 ps=343.2
 
 * MILLER COMPENSATION
-XRzp o1p czp vss sky130_fd_pr__res_high_po w=2 l=8 ; nulling resistor, 1.5 kOhm puts the zero ahead of the second pole
-XRzn o1n czn vss sky130_fd_pr__res_high_po w=2 l=8
+XRzp o1p czp vss sky130_fd_pr__res_high_po w=2 l=4 ; nulling resistor, about 0.8 kOhm puts the zero near the second pole
+XRzn o1n czn vss sky130_fd_pr__res_high_po w=2 l=4
 XCp1 czp outp sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 ; four 1.5 pF plates make Cc = 6 pF
 XCp2 czp outp sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4
 XCp3 czp outp sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4

@@ -1,14 +1,15 @@
 .subckt trim_dac trim0 trim1 trim2 trim3 trim4 trim5 cal o1p o1n pbd vdd vss
 
 * UNIT SOURCES
-* Bit k holds 2^k units of W=1 L=5, so every cell has the density of the bias diode.
-XMu0 s0 pbd vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA
-XMu1 s1 pbd vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA
-XMu2 s2 pbd vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 uA
-XMu3 s3 pbd vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; 4 uA
-XMu4 s4 pbd vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; 8 uA
-XMu5 s5 pbd vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=32 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; 16 uA
-XMuh sh pbd vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; half-step cell, 0.25 uA
+* Every source is made of one finger, W=1 L=5, as the bias diode, so the weights stay
+* binary. A unit is two fingers and the half-step cell one.
+XMu0 s0 pbd vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 ; 1 unit
+XMu1 s1 pbd vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 ; 2 units
+XMu2 s2 pbd vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=8 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 ; 4 units
+XMu3 s3 pbd vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=16 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28 ; 8 units
+XMu4 s4 pbd vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=32 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56 ; 16 units
+XMu5 s5 pbd vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=64 nf=64 ad=18.56 as=18.56 pd=165.12 ps=165.12 ; 32 units
+XMuh sh pbd vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half-step cell
 
 * STEERING
 * A set bit sends its current into o1n, which raises voutp - voutn.

@@ -2,7 +2,11 @@
 
 A diode-loaded CMFB has little DC gain, so the output CM moves until the controlled halves
 carry what the pair, the fixed halves and the trim DAC leave over. With the controlled halves
-at twice the diode, the output CM sat 45 mV above vcm at tt.
+at twice the diode, the output CM of the first circuit sat 45 mV above vcm at tt, and 9.1 mV
+at tt and 19.4 mV at ss_cold once they were resized.
 
-We sized the controlled halves at 16/6 of the diode, which nulls the error at tt (0.25 mV) and
-leaves 3.5 mV at ss_cold and 1.5 mV at ff_hot with 18 dB.
+After the gain and headroom repairs each side carries 120 uA: 70 uA in the fixed half, about
+20 uA from the DAC at mid-scale and the rest in the controlled half, which equals the CMFB
+diode. With a 60 uA CMFB tail the output CM sat 12 mV low. A 50 uA tail gives the diodes
+25 uA, and the headroom bench prints a CM error of 0.48 mV at tt, -0.68 mV at ss_cold and
+-0.72 mV at ff_hot (schematic).
