@@ -127,6 +127,27 @@ analysis, and the comparator and logic are idle after calibration.
 The planted fault (tests/faults/comparator_inputs_swapped.patch) makes cal_typical fail, and the
 run catches it.
 
+## Crossings
+
+`make crossings` (outside CI, schematic, 2026-12-25) runs five benches through `signoff sim
+signoff/crossings.toml` at sf and fs with 1.62 V and -40 C (sf_cold, fs_cold) and at ff with
+1.62 V and 85 C (ff_low_hot). Every run gave its figures and none misses a limit.
+
+| figure | sf_cold | fs_cold | ff_low_hot | limit |
+|---|---|---|---|---|
+| cal residual, 0 dB, input-referred (mV) | -0.267 | -0.111 | -0.238 | +-2 |
+| cal clocks | 52 | 52 | 52 | <= 64 |
+| SFDR at 18 dB (dBc) | 97.0 | 84.9 | 86.0 | >= 60 |
+| phase margin, differential (deg) | 80.8 | 60.3 | 72.7 | >= 55 |
+| phase margin, CM (deg) | 76.9 | 65.6 | 74.6 | >= 55 |
+| CM step overshoot (%) | 2.1 | 6.6 | 2.3 | |
+| CM settling from enable (us) | 0.487 | 0.499 | 0.479 | <= 1 |
+| 0 dB recovery from 0 V outputs | 1 | 1 | 1 | >= 1 |
+| main tail V_DS (V) | 0.262 | 0.202 | 0.330 | >= 0.2 |
+| CMFB tail V_DS (V) | 0.271 | 0.216 | 0.344 | >= 0.2 |
+| CMFB pair V_DS (V) | 0.490 | 0.813 | 0.817 | >= 0.2 |
+| output CM less VDD/2 (mV) | -1.92 | -1.43 | 0.84 | +-10 |
+
 ## Set-up and use
 
 Two commands do all the work on a fresh machine of this kind, from the project's root:
