@@ -2,15 +2,26 @@ PYTHON ?= python3
 VENV   := build/venv
 CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim cal test pytest signoff switch blocks crossings clean
+.PHONY: all cosim gds cal test pytest signoff switch blocks crossings clean
 
 all: cosim
 
 cosim:
 	$(MAKE) -C rtl cosim
 
+# LAYOUT
+# The drawn core is built from its script and never committed.
+PYTHON_EXE ?= python3
+gds: build/gds/vga_core.gds
+
+build/gds/vga_core.gds: layout/vga_core.py
+	$(PYTHON_EXE) layout/vga_core.py
+
+doc/vga_core_layout.png: build/gds/vga_core.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py
+
 # CALIBRATION AT TT
-cal: cosim
+cal: cosim gds
 	signoff sim signoff/vga.toml cal --corner tt --samples 0 --out build/cal_tt
 
 # TESTS
@@ -22,7 +33,7 @@ pytest: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
 
 # The sfdr post runs python3 from the environment, which holds numpy.
-signoff: cosim $(VENV)/bin/pytest
+signoff: cosim gds $(VENV)/bin/pytest
 	@for config in $(CONFIGS); do echo "== $$config"; \
 	  PATH=$(abspath $(VENV))/bin:$$PATH signoff run $$config || exit 1; done
 
@@ -46,7 +57,7 @@ blocks:
 # Each bench of the crossings at each of its corners, one run at a time; a failed run is
 # printed and the next one goes on.
 CROSSINGS := cal sfdr stb startup headroom
-crossings: cosim $(VENV)/bin/pytest
+crossings: cosim gds $(VENV)/bin/pytest
 	@for bench in $(CROSSINGS); do for corner in sf_cold fs_cold ff_low_hot; do \
 	  PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/crossings.toml $$bench \
 	    --corner $$corner --samples 0 2>&1 | grep "^$$bench " || echo "$$bench $$corner: no figures"; \

@@ -39,10 +39,4 @@ XCn1 czn outn sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4
 XCn2 czn outn sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4
 XCn3 czn outn sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4
 XCn4 czn outn sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4
-
-* WIRING
-Cw_o1p o1p vss 30f ; estimated wire load
-Cw_o1n o1n vss 30f ; estimated wire load
-Cw_outp outp vss 50f ; estimated wire load
-Cw_outn outn vss 50f ; estimated wire load
 .ends ota
