@@ -7,8 +7,6 @@ Nosvel core headroom at 18 dB and in calibration mode
 .include ../ip/vga_core.spice
 .include ../ip/vga_fb.spice
 .include ../ip/vcm_ref.spice
-.include ../ip/sa_comp.spice
-.include ../ip/vga.spice
 .param vdd=1.8
 .options num_threads=1
 
@@ -26,15 +24,21 @@ Rcp sp icp 50
 Rcn sn icn 50
 
 * VGA AT 18 DB AND IN CALIBRATION MODE
-* Trim at mid-scale, comparator clock low.
-X18 i18p i18n o18p o18n ib18 vdd 0 0 0 vdd 0 0 0 0 0 0 vdd 0 c18 vdd 0 vga
-Xc icp icn ocp ocn ibc vdd 0 0 0 vdd vdd 0 0 0 0 0 vdd 0 cc vdd 0 vga
+* Trim at mid-scale. The cells are placed one by one, so that the probes below reach into
+* vga_core by its instance name on the schematic and on the extracted core alike. The
+* comparator draws no DC current and is left out.
+Xcore18 x18p x18n o18p o18n vcm18 ib18 vdd 0 0 0 0 0 vdd 0 vdd 0 vga_core
+Xfb18 i18p i18n x18p x18n o18p o18n 0 0 0 vdd 0 vdd 0 vga_fb
+Xref18 vdd vcm18 vdd 0 vcm_ref
+Xcorec xcp xcn ocp ocn vcmc ibc vdd 0 0 0 0 0 vdd vdd vdd 0 vga_core
+Xfbc icp icn xcp xcn ocp ocn 0 0 0 vdd vdd vdd 0 vga_fb
+Xrefc vdd vcmc vdd 0 vcm_ref
 C18p o18p 0 2p
 C18n o18n 0 2p
 Ccp ocp 0 2p
 Ccn ocn 0 2p
 .nodeset v(o18p)={vdd/2} v(o18n)={vdd/2} v(ocp)={vdd/2} v(ocn)={vdd/2}
-+ v(x18.xp)={vdd/2} v(x18.xn)={vdd/2} v(xc.xp)={vdd/2} v(xc.xn)={vdd/2}
++ v(x18p)={vdd/2} v(x18n)={vdd/2} v(xcp)={vdd/2} v(xcn)={vdd/2}
 
 .control
 op
@@ -42,12 +46,12 @@ let vhalf = v(vdd) / 2
 
 * DRAIN-SOURCE VOLTAGES
 * Node voltages only, so the bench reads an extracted core as well.
-let tail_vds = min(v(x18.xcore.xota.tail), v(xc.xcore.xota.tail))
-let cmfb_tail_vds = min(v(x18.xcore.xcmfb.tcm), v(xc.xcore.xcmfb.tcm))
-let sense_18 = v(x18.xcore.vctrl) - v(x18.xcore.xcmfb.tcm)
-let ref_18 = v(x18.xcore.xcmfb.dcm) - v(x18.xcore.xcmfb.tcm)
-let sense_c = v(xc.xcore.vctrl) - v(xc.xcore.xcmfb.tcm)
-let ref_c = v(xc.xcore.xcmfb.dcm) - v(xc.xcore.xcmfb.tcm)
+let tail_vds = min(v(xcore18.xota.tail), v(xcorec.xota.tail))
+let cmfb_tail_vds = min(v(xcore18.xcmfb.tcm), v(xcorec.xcmfb.tcm))
+let sense_18 = v(xcore18.vctrl) - v(xcore18.xcmfb.tcm)
+let ref_18 = v(xcore18.xcmfb.dcm) - v(xcore18.xcmfb.tcm)
+let sense_c = v(xcorec.vctrl) - v(xcorec.xcmfb.tcm)
+let ref_c = v(xcorec.xcmfb.dcm) - v(xcorec.xcmfb.tcm)
 let cmfb_pair_vds = min(min(sense_18, ref_18), min(sense_c, ref_c))
 
 * OUTPUT COMMON MODE

@@ -6,8 +6,9 @@ SKY130 1.8 V devices. It gives 0, 6, 12 or 18 dB into 2 pF per output, from 1.62
 output, and a 6-bit successive-approximation search in SystemVerilog sets a current DAC in the
 first stage of the OTA. In simulation the logic runs inside ngspice through d_cosim and Verilator.
 
-This first cut holds every block as schematic transistors. Nothing is drawn yet, so every figure
-below comes from the schematic.
+The core (OTA, CMFB, trim DAC and bias) is drawn by layout/vga_core.py, and every bench runs on
+its extracted netlist. The feedback network, vcm_ref and the comparator are not drawn yet and
+run as schematic transistors.
 
 ## Block diagram
 
@@ -58,29 +59,32 @@ at six clocks a bit, holds the code after done, stops cmp_clk and then lets g_se
 
 ## Results
 
-Run: `signoff run signoff/vga.toml` in `.ci/run` on a fresh copy, 2026-12-25, on the schematic
-(the core is not drawn yet). Verdict: SIGNOFF OPEN, with every failing item on signoff/pending.
-Worst value over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and
-ff_hot (ff, 1.98 V, 85 C, low R and C), unless the row names fewer.
+Run: `signoff run signoff/vga.toml`, 2026-12-25, with vga_core from its extracted layout
+(Magic, capacitance only) and vga_fb, vcm_ref and sa_comp from their schematics. signoff labels
+such a mixed run "met on the schematic", since three cells have no layout. Verdict: SIGNOFF OPEN,
+with every failing item on signoff/pending. Worst value over the corners tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), unless the
+row names fewer. In the source column, "extracted core" means the figure comes from that mixed
+netlist.
 
 | row | figure | limit | worst (where) | status | source |
 |---|---|---|---|---|---|
-| residual_offset_yield | share of 20 mismatch samples within +-2 mV, 1.62 V, -40 C | >= 0.95 | 1.0 (all corners) | met | schematic |
-| residual_offset_yield_1mv | same within +-1 mV (stretch) | >= 0.95 | 1.0 (all corners) | met | schematic |
-| cal_typical | residual input offset after calibration, tt | -2 to 2 mV | -0.228 mV | met | schematic |
-| cal_corners | same, every corner | -2 to 2 mV | -0.243 mV (ff_hot) | met | schematic |
-| cal_clocks | clocks from reset release to done | <= 64 | 52 | met | schematic |
-| power | supply power after calibration, 18 dB, tt | <= 3 mW | 2.13 mW | met | schematic |
-| gain_0db | gain error at 100 kHz | +-0.3 dB | -0.012 dB (ff_hot) | met | schematic |
-| gain_6db | gain error at 100 kHz | +-0.3 dB | 0.016 dB (ss_cold) | met | schematic |
-| gain_12db | gain error at 100 kHz | +-0.3 dB | 0.037 dB (ss_cold) | met | schematic |
-| gain_18db | gain error at 100 kHz | +-0.3 dB | 0.056 dB (ss_cold) | met | schematic |
-| bandwidth_18db | -3 dB bandwidth at 18 dB | >= 4 MHz | 8.54 MHz (ss_cold) | met | schematic |
-| sfdr_18db | SFDR, 1.0 Vppd at 332 kHz, N = 1024 | >= 60 dBc | 85.3 dBc (ss_cold) | met | schematic |
-| noise_18db | input noise at 1 MHz, 18 dB, .noise (stretch) | <= 14 nV/rtHz | 11.7 (ff_hot) | met | schematic |
-| phase_margin_dm | differential loop at 0 dB, broken at the core's ports | >= 55 deg | 61.0 deg (ff_hot) | met | schematic |
-| phase_margin_cm | CMFB loop, broken inside the core | >= 55 deg | 67.9 deg (ff_hot) | met | schematic cells |
-| cm_settling | output CM within 5 mV, from enable | <= 1 us | 0.49 us (ss_cold) | met | schematic |
+| residual_offset_yield | share of 20 mismatch samples within +-2 mV, 1.62 V, -40 C | >= 0.95 | 1.0 (all corners) | met | extracted core |
+| residual_offset_yield_1mv | same within +-1 mV (stretch) | >= 0.95 | 1.0 (all corners) | met | extracted core |
+| cal_typical | residual input offset after calibration, tt | -2 to 2 mV | -0.228 mV | met | extracted core |
+| cal_corners | same, every corner | -2 to 2 mV | -0.261 mV (ff_hot) | met | extracted core |
+| cal_clocks | clocks from reset release to done | <= 64 | 52 | met | extracted core |
+| power | supply power after calibration, 18 dB, tt | <= 3 mW | 2.13 mW | met | extracted core |
+| gain_0db | gain error at 100 kHz | +-0.3 dB | -0.012 dB (ff_hot) | met | extracted core |
+| gain_6db | gain error at 100 kHz | +-0.3 dB | 0.016 dB (ss_cold) | met | extracted core |
+| gain_12db | gain error at 100 kHz | +-0.3 dB | 0.037 dB (ss_cold) | met | extracted core |
+| gain_18db | gain error at 100 kHz | +-0.3 dB | 0.056 dB (ss_cold) | met | extracted core |
+| bandwidth_18db | -3 dB bandwidth at 18 dB | >= 4 MHz | 8.06 MHz (ss_cold) | met | extracted core |
+| sfdr_18db | SFDR, 1.0 Vppd at 332 kHz, N = 1024 | >= 60 dBc | 85.3 dBc (ss_cold) | met | extracted core |
+| noise_18db | input noise at 1 MHz, 18 dB, .noise (stretch) | <= 14 nV/rtHz | 11.6 (ff_hot) | met | extracted core |
+| phase_margin_dm | differential loop at 0 dB, broken at the core's ports | >= 55 deg | 59.8 deg (ff_hot) | met | extracted core |
+| phase_margin_cm | CMFB loop, broken inside the core | >= 55 deg | 68.0 deg (ff_hot) | met | schematic cells of the core |
+| cm_settling | output CM within 5 mV, from enable | <= 1 us | 0.56 us (ss_cold) | met | extracted core |
 | model_sfdr_agreement | model SFDR less transistor SFDR | +-3 dB | not measured | pending: no model yet | - |
 | logic_bench | failures of the logic bench | 0 | 0 | met | RTL, Icarus |
 | logic_reset | unknown outputs after reset | 0 | 0 | met | RTL, Icarus |
@@ -92,40 +96,72 @@ Project rows (signoff/vga.toml and signoff/vga_core.toml):
 
 | row | figure | limit | worst (where) | status | source |
 |---|---|---|---|---|---|
-| startup_recovery | 0 dB VGA from 0 V outputs recovers | >= 1 | 1 (all corners) | met | schematic |
-| trim_dnl_low, trim_dnl_high | DAC step against the mean step, every code | +-0.5 LSB | -0.052 LSB (ff_hot) | met | schematic |
-| trim_span_low, trim_span_high | code 0 and code 63 against the DAC's zero, at the pins | beyond +-12 mV | -14.20, +14.21 mV (ss_cold) | met | schematic |
-| trim_step_typical | mean step at the pins, tt | 0.45 to 0.55 mV | 0.530 mV | met | schematic |
-| trim_span_*_typical | span at tt | beyond +-15 mV | -16.71, +16.71 mV | met | schematic |
-| tail_headroom | V_DS of the main tail | >= 0.2 V | 0.212 V (ss_cold) | met | schematic |
-| cmfb_tail_headroom | V_DS of the CMFB tail | >= 0.2 V | 0.222 V (ss_cold) | met | schematic |
-| cmfb_pair_headroom | V_DS of the CMFB input devices | >= 0.2 V | 0.591 V (ss_cold) | met | schematic |
-| output_cm_error | output CM less VDD/2 | +-10 mV | -0.72 mV (ff_hot) | met | schematic |
-| gain_mismatch_0db .. _18db | gain error in 20 mismatch samples, tt | +-0.3 dB | 0.094 dB (18 dB, sample 4) | met | schematic |
-| open_loop_gain (vga_core.toml) | open-loop DC gain with the 0 dB load | >= 60 dB | 63.2 dB (ff_hot) | met on the schematic; pending until the core is drawn | schematic |
+| startup_recovery | 0 dB VGA from 0 V outputs recovers | >= 1 | 1 (all corners) | met | extracted core |
+| trim_dnl_low, trim_dnl_high | DAC step against the mean step, every code | +-0.5 LSB | -0.046 LSB (ss_cold) | met | extracted core |
+| trim_span_low, trim_span_high | code 0 and code 63 against the DAC's zero, at the pins | beyond +-12 mV | -14.43, +14.43 mV (ss_cold) | met | extracted core |
+| trim_step_typical | mean step at the pins, tt | 0.45 to 0.55 mV | 0.530 mV | met | extracted core |
+| trim_span_*_typical | span at tt | beyond +-15 mV | -16.71, +16.71 mV | met | extracted core |
+| tail_headroom | V_DS of the main tail | >= 0.2 V | 0.211 V (ss_cold) | met | extracted core |
+| cmfb_tail_headroom | V_DS of the CMFB tail | >= 0.2 V | 0.221 V (ss_cold) | met | extracted core |
+| cmfb_pair_headroom | V_DS of the CMFB input devices | >= 0.2 V | 0.590 V (ss_cold) | met | extracted core |
+| output_cm_error | output CM less VDD/2 | +-10 mV | -2.73 mV (ss_cold) | met | extracted core |
+| gain_mismatch_0db .. _18db | gain error in 20 mismatch samples, tt | +-0.3 dB | 0.085 dB (18 dB, sample 1) | met | extracted core |
+| open_loop_gain (vga_core.toml) | open-loop DC gain with the 0 dB load | >= 60 dB | 63.2 dB (ff_hot) | met | extracted core alone |
+
+The four headroom rows come from `signoff sim signoff/vga.toml headroom` at each corner on the
+extracted core, after the bench was changed to place the core's cells one by one (see below);
+the rest come from the whole run.
 
 The trim bench (benches/trim.sp) steps the code through all 64 values at 18 dB and refers
 each step to the pins. The headroom bench reads node voltages only, at 18 dB and in calibration
-mode, so that it runs on an extracted core as well. ol_gain drives the core alone with one
-feedback unit and 2 pF a side.
+mode. It places vga_core, vga_fb and vcm_ref itself: with the core inside the vga cell the
+extracted run could not resolve v(x18.xcore.xota.tail), while v(xcore18.xota.tail) resolves on
+the schematic and on the extracted core alike. ol_gain drives
+the core alone with one feedback unit and 2 pF a side.
 
 The differential loop is broken at the core's input ports and the CM step is applied at its
-outputs, so phase_margin_dm and the step response (overshoot 2.3 to 5.0 %, settled in 129 to
-137 ns) run on whatever netlist of vga_core signoff supplies. The CM loop is broken at the OTA
-outputs inside the core, which a flat extracted netlist does not expose, so phase_margin_cm always
-comes from a copy of the core built from its schematic cells in the same deck.
+outputs, so phase_margin_dm and the CM step response run on the extracted core. On it the step
+overshoots by 3.5 to 7.1 % and settles in 143 to 181 ns. The CM loop is broken at the OTA outputs
+inside the core, which a flat extracted netlist does not expose, so phase_margin_cm always comes
+from a copy of the core built from its schematic cells in the same deck.
 
 Mismatch runs draw every device of the circuit, the comparator included: the kit's mismatch
 switch covers every device, so each of the 20 samples has its own comparator offset.
 
-The calibration at tt ends with code 31 in 52 clocks, with -0.228 mV left at the pins' input
-reference (nominal devices, no mismatch).
+The calibration at tt ends with code 31 in 52 clocks, with -0.228 mV left at the input (nominal
+devices, no mismatch).
 
 The noise figure is .noise of the continuous-time amplifier; ngspice has no periodic noise
 analysis, and the comparator and logic are idle after calibration.
 
-The planted fault (tests/faults/comparator_inputs_swapped.patch) makes cal_typical fail, and the
-run catches it.
+Two planted faults are caught. tests/faults/comparator_inputs_swapped.patch makes cal_typical
+fail in signoff/vga.toml, and tests/faults/pair_gates_crossed.patch, which crosses the gates of
+one A part and one B part of the input pair's common centroid, fails LVS in
+signoff/vga_core.toml.
+
+## Layout
+
+![vga_core](doc/vga_core_layout.png)
+
+layout/vga_core.py (klayout.db, run by `make gds`) writes build/gds/vga_core.gds, which is never
+committed. A few functions draw one MOS finger row, one res_high_po segment, one MIM unit, taps
+and vias. The three blocks are placed and wired by coordinates, side by side on one vss rail, and
+a channel of met3 tracks below them joins the nets that they share. The core measures 245.5 x
+155.4 um (38151 um2, from signoff's LVS figure).
+
+| block | size (um) | contents |
+|---|---|---|
+| trim DAC and bias | 74.5 x 112.5 | 159 unit fingers (W=1, L=5) in one array of 16 rows, every bit and the bias diode centred on the array, a ring of dummies; steering switches and code inverters in slices; bias mirror row with dummies |
+| OTA | 124.0 x 139.0 | input pair in two crossed rows (BAAB over ABBA, parts of 8 fingers) with end dummies and a p-tap guard ring; cascodes in units of four (ABBABAAB); loads, stage 2 and sinks interdigitated with dummies; nulling resistors with dummy segments; eight Miller MIM units in two rows (p n n p over n p p n) |
+| CMFB | 41.0 x 36.0 | sense resistors as 8 equal segments each, interleaved, with dummy segments; sense MIM capacitors side by side; error pair, tail and diode loads with dummies |
+
+Checks (`signoff run signoff/vga_core.toml`): zero errors in Magic's full rules and in the
+kit's KLayout deck (antenna rules not run), netgen match, capacitance-only extraction. Dummy
+transistors are drawn with drain, gate and source on one net, so LVS drops them; dummy resistor
+segments are shorted to vss. The core's estimated wire capacitors were taken out of
+ip/ota.spice and ip/bias.spice, since the extraction supplies them. vga_fb, vcm_ref and
+sa_comp keep theirs. `make doc/vga_core_layout.png` redraws the picture with
+layout/plot_layout.py.
 
 ## Crossings
 
@@ -152,15 +188,18 @@ signoff/crossings.toml` at sf and fs with 1.62 V and -40 C (sf_cold, fs_cold) an
 
 Two commands do all the work on a fresh machine of this kind, from the project's root:
 
-    make cal      # builds the d_cosim library and runs the calibration at tt: prints residual_mv and code
+    make cal      # builds the d_cosim library and the core's GDS, runs the calibration at tt: prints residual_mv and code
     make test     # pytest of the spectrum code, then signoff run on every configuration in signoff/
 
 `.ci/run` installs what these use (apt: make, patch; pip, in build/venv: pytest and numpy) and calls `make test`. The project needs these tools on the machine: ngspice
-45 with d_cosim and `ngspice vlnggen`, Verilator, Icarus Verilog, Python 3 with numpy, the
-SKY130 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Its last line is the
+45 with d_cosim and `ngspice vlnggen`, Verilator, Icarus Verilog, Python 3 with numpy and the
+klayout module ($PYTHON_EXE, or python3), Magic, Netgen and KLayout for the checks, the SKY130
+kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN.
 
-What is not met or not built yet is in signoff/pending, which `make test` prints.
+What is not met or not built yet is in signoff/pending, which `make test` prints. A whole
+`make test` takes about 25 minutes on 8 cores, most of it the 63 calibration runs on the
+extracted core.
 
 Outside CI:
 
@@ -175,7 +214,10 @@ Outside CI:
   tap switch reads 8.03 times R_on,in.
 - Block benches (`make blocks`, schematic, tt, kit spinit in the run folder): the comparator
   decides in 2.04 ns and kicks 13.1 mV back onto its inputs. vcm_ref settles in 191.7 ns.
-- CPU time, this machine (8 cores, one ngspice thread a run): one cal run at ss_cold,
+- CPU time of one extracted cal run at tt, `signoff sim signoff/vga.toml cal --corner tt
+  --samples 0`: 133 s of user time (2026-12-25). The same run on the schematic core took under
+  30 s, so the 63 cal runs of a whole sign-off now take about 17 minutes of wall time on 8 cores.
+- CPU time on the schematic core (2026-12-24, 8 cores, one ngspice thread a run): one cal run at ss_cold,
   `signoff sim signoff/vga.toml cal --corner ss_cold --samples 0`, 29 s; one SFDR run,
   `signoff sim signoff/vga.toml sfdr --corner tt`, 10.6 s.
 - CI: the whole `.ci/run` on a fresh copy took 310 s of wall time on this machine (2026-12-25, ending SIGNOFF OPEN with the rows of signoff/pending open).
@@ -185,9 +227,10 @@ Outside CI:
 | folder | contents |
 |---|---|
 | ip/ | SPICE subcircuits, one block a file |
+| layout/ | vga_core.py, the drawn core (klayout.db); plot_layout.py, the picture in doc/ |
 | rtl/ | vga_cal and its d_cosim wrapper, logic and reset benches, Makefile |
 | benches/ | ngspice decks: ac, stb, startup, cal, sfdr, noise, trim, headroom, ol_gain, switch, block benches |
 | nosvel/ | spectrum.py: SFDR, HD2, HD3, THD, SNR, SINAD, ENOB of a coherent record |
-| tests/ | pytest cases of the spectrum code, their inputs and generator, planted faults |
+| tests/ | pytest cases of the spectrum code, their inputs and generator, planted faults (circuit and layout) |
 | signoff/ | vga.toml, vga_core.toml (the core alone), crossings.toml (outside CI), the specification's vga.limits.toml (unchanged copy), pending |
-| doc/ | design_review.rst, notes/ on each design failure met |
+| doc/ | design_review.rst, notes/ on each design failure met, the layout picture |
