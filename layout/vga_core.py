@@ -210,6 +210,14 @@ def vertical(cell, layer, x, y1, y2, width, square=False):
                 x + width // 2, max(y1, y2) + extension)
 
 
+def block_cell(layout, name, width, height):
+    """A block's cell with its vss rail along the bottom and vdd rail along the top."""
+    cell = layout.create_cell(name)
+    pin(cell, "met1", rect(cell, "met1", 0, 0, width, RAIL), "vss")
+    pin(cell, "met1", rect(cell, "met1", 0, height - RAIL, width, height), "vdd")
+    return cell
+
+
 # MOS ROW
 def mos_row(cell, x, y, device, w, l, gates, columns, sides):
     """One diff strip of len(gates) fingers, W = w and L = l in um, its lower left corner at (x, y).
@@ -509,13 +517,9 @@ def riser(cell, x, y1, y2):
 
 
 def draw_ota(layout):
-    cell = layout.create_cell("ota")
+    cell = block_cell(layout, "ota", OTA_WIDTH, OTA_HEIGHT)
 
     # RAILS
-    vss = rect(cell, "met1", 0, 0, OTA_WIDTH, RAIL)
-    vdd = rect(cell, "met1", 0, OTA_HEIGHT - RAIL, OTA_WIDTH, OTA_HEIGHT)
-    pin(cell, "met1", vss, "vss")
-    pin(cell, "met1", vdd, "vdd")
     tap_strip(cell, "p", 2000, 700, OTA_WIDTH - 2000, 1300)
 
     # PINS
@@ -810,13 +814,9 @@ def gate_via(cell, row, index, top, offset):
 
 
 def draw_cmfb(layout):
-    cell = layout.create_cell("cmfb")
+    cell = block_cell(layout, "cmfb", CMFB_WIDTH, CMFB_HEIGHT)
 
     # RAILS AND TAPS
-    vss = rect(cell, "met1", 0, 0, CMFB_WIDTH, RAIL)
-    vdd = rect(cell, "met1", 0, CMFB_HEIGHT - RAIL, CMFB_WIDTH, CMFB_HEIGHT)
-    pin(cell, "met1", vss, "vss")
-    pin(cell, "met1", vdd, "vdd")
     tap_strip(cell, "p", 500, 855, CMFB_WIDTH - 500, 1145)
     tap_strip(cell, "p", 40300, 1800, 40590, 19500)
     tap_strip(cell, "n", CMFB_ROW_X, CMFB_HEIGHT - 1145, 40200, CMFB_HEIGHT - 855)
@@ -1279,13 +1279,9 @@ def draw_slice(cell, x, name, landings):
 
 
 def draw_dac_bias(layout):
-    cell = layout.create_cell("dac_bias")
+    cell = block_cell(layout, "dac_bias", DAC_WIDTH, DAC_HEIGHT)
 
     # Rails, wells and taps
-    vss = rect(cell, "met1", 0, 0, DAC_WIDTH, RAIL)
-    vdd = rect(cell, "met1", 0, DAC_HEIGHT - RAIL, DAC_WIDTH, DAC_HEIGHT)
-    pin(cell, "met1", vss, "vss")
-    pin(cell, "met1", vdd, "vdd")
     tap_strip(cell, "p", 500, 855, DAC_WIDTH - 500, 1145)
     tap_strip(cell, "n", 2000, DAC_HEIGHT - 1145, DAC_WIDTH - 1000, DAC_HEIGHT - 855)
     tap_strip(cell, "n", 2000, DAC_VDD_BUS_Y - 145, DAC_WIDTH - 3000, DAC_VDD_BUS_Y + 145)
