@@ -10,3 +10,6 @@ After the gain and headroom repairs each side carries 120 uA: 70 uA in the fixed
 diode. With a 60 uA CMFB tail the output CM sat 12 mV low. A 50 uA tail gives the diodes
 25 uA, and the headroom bench prints a CM error of 0.48 mV at tt, -0.68 mV at ss_cold and
 -0.72 mV at ff_hot (schematic).
+
+On the extracted core (`signoff sim signoff/vga.toml headroom`, 2026-12-25) the same bench prints
+0.72 mV at tt, -2.73 mV at ss_cold and 1.93 mV at ff_hot.
