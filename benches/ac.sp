@@ -49,6 +49,14 @@ C12n o12n 0 2p
 C18p o18p 0 2p
 C18n o18n 0 2p
 
+* The outputs and the stage-1 outputs start near mid-supply, away from the dead state with
+* the outputs at 0 V (startup.sp); without them the operating point at ss_cold needs
+* ngspice's transient fallback.
+.nodeset v(o0p)={vdd/2} v(o0n)={vdd/2} v(o6p)={vdd/2} v(o6n)={vdd/2}
++ v(o12p)={vdd/2} v(o12n)={vdd/2} v(o18p)={vdd/2} v(o18n)={vdd/2}
++ v(x0.xcore.o1p)={vdd/2} v(x0.xcore.o1n)={vdd/2} v(x6.xcore.o1p)={vdd/2} v(x6.xcore.o1n)={vdd/2}
++ v(x12.xcore.o1p)={vdd/2} v(x12.xcore.o1n)={vdd/2} v(x18.xcore.o1p)={vdd/2} v(x18.xcore.o1n)={vdd/2}
+
 .control
 ac dec 40 10k 100Meg
 let g0 = db(v(o0p,o0n)/v(in0p,in0n))

@@ -37,8 +37,12 @@ C18p o18p 0 2p
 C18n o18n 0 2p
 Ccp ocp 0 2p
 Ccn ocn 0 2p
+* The outputs and the stage-1 outputs start near mid-supply, away from the dead state with
+* the outputs at 0 V (startup.sp); without the stage-1 outputs the operating point at ss_cold
+* needs ngspice's transient fallback.
 .nodeset v(o18p)={vdd/2} v(o18n)={vdd/2} v(ocp)={vdd/2} v(ocn)={vdd/2}
 + v(x18p)={vdd/2} v(x18n)={vdd/2} v(xcp)={vdd/2} v(xcn)={vdd/2}
++ v(xcore18.o1p)={vdd/2} v(xcore18.o1n)={vdd/2} v(xcorec.o1p)={vdd/2} v(xcorec.o1n)={vdd/2}
 
 .control
 op

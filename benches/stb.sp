@@ -43,9 +43,10 @@ Cp_cells cells_outp 0 2p
 Cn_cells cells_outn 0 2p
 
 * The loop has a second, dead state with both outputs at 0 V (startup.sp), so the operating
-* point is steered to the working one from outputs near mid-supply.
+* point is steered to the working one from outputs and stage-1 outputs near mid-supply.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(cells_outp)={vdd/2} v(cells_outn)={vdd/2}
 + v(xp)={vdd/2} v(xn)={vdd/2} v(cells_xp)={vdd/2} v(cells_xn)={vdd/2}
++ v(xcore.o1p)={vdd/2} v(xcore.o1n)={vdd/2} v(cells_o1p)={vdd/2} v(cells_o1n)={vdd/2}
 
 * PROBES
 * Tian's method: a series voltage source and a shunt current source at each break.

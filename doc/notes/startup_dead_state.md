@@ -15,3 +15,13 @@ The stb bench met the same two states: at ss_cold its operating point did not co
 directly and ngspice fell back to a transient operating point, which may settle in either. A
 `.nodeset` of both outputs at VDD/2 now steers it to the working state, and the fallback is gone
 from its log.
+
+With vga_core from its extracted layout, the fallback came back at ss_cold, in the first whole
+run of `signoff run signoff/vga.toml` on the extracted core (2026-12-25): in the ac bench (and in
+two of its 20 mismatch samples at tt), the headroom bench and the stb bench, where the copy of
+the core built from its schematic cells was the one that failed. The transient operating point
+landed in the working state every time (the rows were met), but a direct solution is the one to
+trust. The three benches now also set the stage-1 outputs (o1p, o1n of each vga_core) near
+mid-supply, and `signoff sim signoff/vga.toml BENCH --corner ss_cold --samples 0` solves each of
+them directly: gain error at 18 dB 0.0559 dB, bandwidth 8.06 MHz, main tail 0.211 V, CM error
+-2.74 mV, the same figures as through the fallback to within 0.03 %.
