@@ -131,8 +131,8 @@ the last column holds it now.
      - serious
      - Every source is one finger of W=1 L=5: a unit is two fingers, bit k is 2^k units, the
        half-step cell one finger and the bias diode 32 fingers.
-     - ``trim``: DNL -0.05 to +0.03 LSB at the three corners (rows ``trim_dnl_low``,
-       ``trim_dnl_high``).
+     - ``trim``: DNL -0.05 to +0.03 LSB at the three corners on the schematic, -0.046 to
+       +0.018 LSB on the extracted core (rows ``trim_dnl_low``, ``trim_dnl_high``).
    * - 12
      - The trim step followed 1/gm1 of a pair near weak inversion: 0.40 mV at tt and 0.34 mV
        at ss_cold, a span of +-12.6 mV against about +-16 mV.
@@ -147,9 +147,10 @@ the last column holds it now.
      - serious
      - Every first-stage and CMFB PMOS is LVT, the CMFB pair is wider, the main pair is
        W=320 at 120 uA a side, and the CM error is re-nulled with a 50 uA CMFB tail.
-     - ``headroom`` at 18 dB and in calibration mode: tails and CMFB pair at least 0.21 V,
-       CM error within 0.8 mV at the three corners (rows ``*_headroom``,
-       ``output_cm_error``), and in ``make crossings``.
+     - ``headroom`` at 18 dB and in calibration mode: tails and CMFB pair at least 0.21 V at
+       the three corners; CM error within 0.8 mV on the schematic and -2.73 to +1.93 mV on
+       the extracted core (rows ``*_headroom``, ``output_cm_error``), and in
+       ``make crossings``.
    * - 14
      - The open-loop gain with the 0 dB load was 47 dB at tt and 44 dB at ff_hot: the LVT pair
        at L=0.5 has gds/Id near 0.2 /V, and the 2.5 kOhm feedback load left stage 2 a gain of
@@ -157,7 +158,7 @@ the last column holds it now.
      - serious
      - Stage 1 cascoded, with the cascode gate one diode above the tail; long fixed loads;
        stage 2 at 400 uA with a wider L=1 device.
-     - ``ol_gain`` of the core alone: 63.2 to 70.9 dB (row ``open_loop_gain`` in
+     - ``ol_gain`` of the extracted core alone: 63.2 to 70.9 dB (row ``open_loop_gain`` in
        ``signoff/vga_core.toml``); ``gain_mismatch_*`` rows in 20 samples.
    * - 15
      - ``make switch`` and ``make blocks`` ran plain ngspice without the kit's spinit, so the
@@ -178,7 +179,9 @@ the last column holds it now.
      - The nulling resistor is sized near 1/gm2 with stage 2's new gm. The stb deck breaks the
        differential loop at the core's ports, and adds a CM step through the ports, so both
        run on the extracted core. The CM loop's inner break stays on the schematic cells.
-     - ``stb``: 61 to 78 degrees, crossover 27 to 34 MHz; CM step overshoot 2 to 5 %.
+     - ``stb``: 61 to 78 degrees, crossover 27 to 34 MHz and CM step overshoot 2 to 5 % on
+       the schematic; 59.8 to 77.0 degrees, crossover 26 to 33 MHz and overshoot 3.5 to
+       7.1 % on the extracted core (row ``phase_margin_dm``).
    * - 18
      - Comments that the runs contradicted: the reference density in bias.spice, the DAC's
        unit widths, and a CM error of 0.25 mV in a note.
