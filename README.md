@@ -165,24 +165,33 @@ layout/plot_layout.py.
 
 ## Crossings
 
-`make crossings` (outside CI, schematic, 2026-12-25) runs five benches through `signoff sim
-signoff/crossings.toml` at sf and fs with 1.62 V and -40 C (sf_cold, fs_cold) and at ff with
-1.62 V and 85 C (ff_low_hot). Every run gave its figures and none misses a limit.
+`make crossings` (outside CI, 2026-12-25, vga_core from its extracted layout as in the results
+table) runs five benches through `signoff sim signoff/crossings.toml` at sf and fs with 1.62 V
+and -40 C (sf_cold, fs_cold) and at ff with 1.62 V and 85 C (ff_low_hot). signoff records these
+corners and judges none of them; the limits in the last column are the specification's and the
+project's. Every run gave its figures. One figure misses a project limit: the main tail of the
+VGA in calibration mode has 0.1995 V at fs_cold, against 0.2 V. It is on signoff/pending
+(`crossings_tail_headroom`), and doc/notes/finger_width_corners.md gives the cause.
 
-| figure | sf_cold | fs_cold | ff_low_hot | limit |
-|---|---|---|---|---|
-| cal residual, 0 dB, input-referred (mV) | -0.267 | -0.111 | -0.238 | +-2 |
-| cal clocks | 52 | 52 | 52 | <= 64 |
-| SFDR at 18 dB (dBc) | 97.0 | 84.9 | 86.0 | >= 60 |
-| phase margin, differential (deg) | 80.8 | 60.3 | 72.7 | >= 55 |
-| phase margin, CM (deg) | 76.9 | 65.6 | 74.6 | >= 55 |
-| CM step overshoot (%) | 2.1 | 6.6 | 2.3 | |
-| CM settling from enable (us) | 0.487 | 0.499 | 0.479 | <= 1 |
-| 0 dB recovery from 0 V outputs | 1 | 1 | 1 | >= 1 |
-| main tail V_DS (V) | 0.262 | 0.202 | 0.330 | >= 0.2 |
-| CMFB tail V_DS (V) | 0.271 | 0.216 | 0.344 | >= 0.2 |
-| CMFB pair V_DS (V) | 0.490 | 0.813 | 0.817 | >= 0.2 |
-| output CM less VDD/2 (mV) | -1.92 | -1.43 | 0.84 | +-10 |
+| figure | sf_cold | fs_cold | ff_low_hot | limit | source |
+|---|---|---|---|---|---|
+| cal residual, 0 dB, input-referred (mV) | -0.183 | -0.193 | -0.256 | +-2 | extracted core |
+| cal clocks | 52 | 52 | 52 | <= 64 | extracted core |
+| SFDR at 18 dB (dBc) | 96.2 | 85.0 | 84.9 | >= 60 | extracted core |
+| phase margin, differential (deg) | 79.2 | 59.6 | 71.3 | >= 55 | extracted core |
+| phase margin, CM (deg) | 76.9 | 65.6 | 74.6 | >= 55 | schematic cells of the core |
+| CM step overshoot (%) | 3.2 | 9.1 | 3.5 | | extracted core |
+| CM settling from enable (us) | 0.555 | 0.569 | 0.530 | <= 1 | extracted core |
+| 0 dB recovery from 0 V outputs | 1 | 1 | 1 | >= 1 | extracted core |
+| main tail V_DS (V) | 0.264 | **0.1995 (missed)** | 0.330 | >= 0.2 | extracted core |
+| CMFB tail V_DS (V) | 0.273 | 0.214 | 0.345 | >= 0.2 | extracted core |
+| CMFB pair V_DS (V) | 0.485 | 0.813 | 0.812 | >= 0.2 | extracted core |
+| output CM less VDD/2 (mV) | 2.39 | -5.27 | 3.58 | +-10 | extracted core |
+
+The same run on the schematic core (2026-12-25, before the layout) gave 0.202 V on the main
+tail and -1.43 mV of CM error at fs_cold. The kit's models scale each corner's threshold shift
+with the instance's whole W, so a schematic line with nf fingers reads differently from the
+extracted fingers away from tt (doc/notes/finger_width_corners.md).
 
 ## Set-up and use
 
