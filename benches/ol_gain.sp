@@ -27,6 +27,12 @@ Rfn outn inp 100Meg
 * CORE AT MID-SCALE TRIM
 Xcore inp inn outp outn vcm ibias vdd 0 0 0 0 0 vdd 0 vdd 0 vga_core
 
+* The outputs, inputs and stage-1 outputs start near mid-supply, away from the dead state with
+* the outputs at 0 V (startup.sp); without them the operating point at tt needs ngspice's
+* transient fallback.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
++ v(xcore.o1p)={vdd/2} v(xcore.o1n)={vdd/2}
+
 * 0 DB LOAD
 * One feedback unit from each output to the virtual ground, and the 2 pF sampling capacitor.
 XRlp outp vcm_s 0 sky130_fd_pr__res_high_po w=3 l=21.8

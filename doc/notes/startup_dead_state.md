@@ -25,3 +25,8 @@ trust. The three benches now also set the stage-1 outputs (o1p, o1n of each vga_
 mid-supply, and `signoff sim signoff/vga.toml BENCH --corner ss_cold --samples 0` solves each of
 them directly: gain error at 18 dB 0.0559 dB, bandwidth 8.06 MHz, main tail 0.211 V, CM error
 -2.74 mV, the same figures as through the fallback to within 0.03 %.
+
+The core's open-loop bench (ol_gain, signoff/vga_core.toml) fell back at tt as well. Its DC loop
+closes through 100 MOhm and 1 F, which a transient operating point does not settle, and it read
+67.3 dB there. With the same nodesets it solves directly and reads 68.5 dB at tt; ss_cold
+(70.9 dB) and ff_hot (63.2 dB) solved directly before and did not move.
