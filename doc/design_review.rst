@@ -148,7 +148,7 @@ the last column holds it now.
      - Every first-stage and CMFB PMOS is LVT, the CMFB pair is wider, the main pair is
        W=320 at 120 uA a side, and the CM error is re-nulled with a 50 uA CMFB tail.
      - ``headroom`` at 18 dB and in calibration mode: tails and CMFB pair at least 0.21 V at
-       the three corners; CM error within 0.8 mV on the schematic and -2.73 to +1.93 mV on
+       the three corners; CM error within 0.8 mV on the schematic and -2.74 to +1.93 mV on
        the extracted core (rows ``*_headroom``, ``output_cm_error``), and in
        ``make crossings``.
    * - 14

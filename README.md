@@ -104,7 +104,7 @@ Project rows (signoff/vga.toml and signoff/vga_core.toml):
 | tail_headroom | V_DS of the main tail | >= 0.2 V | 0.211 V (ss_cold) | met | extracted core |
 | cmfb_tail_headroom | V_DS of the CMFB tail | >= 0.2 V | 0.221 V (ss_cold) | met | extracted core |
 | cmfb_pair_headroom | V_DS of the CMFB input devices | >= 0.2 V | 0.590 V (ss_cold) | met | extracted core |
-| output_cm_error | output CM less VDD/2 | +-10 mV | -2.73 mV (ss_cold) | met | extracted core |
+| output_cm_error | output CM less VDD/2 | +-10 mV | -2.74 mV (ss_cold) | met | extracted core |
 | gain_mismatch_0db .. _18db | gain error in 20 mismatch samples, tt | +-0.3 dB | 0.085 dB (18 dB, sample 1) | met | extracted core |
 | open_loop_gain (vga_core.toml) | open-loop DC gain with the 0 dB load | >= 60 dB | 63.2 dB (ff_hot) | met | extracted core alone |
 
@@ -207,7 +207,7 @@ kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Its last lin
 verdict, and only SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN.
 
 What is not met or not built yet is in signoff/pending, which `make test` prints. A whole
-`make test` takes about 21 minutes on 8 cores, most of it the 63 calibration runs on the
+`make test` takes 21 to 23 minutes on 8 cores, most of it the 63 calibration runs on the
 extracted core.
 
 Outside CI:
@@ -229,10 +229,11 @@ Outside CI:
 - CPU time on the schematic core (2026-12-24, 8 cores, one ngspice thread a run): one cal run at ss_cold,
   `signoff sim signoff/vga.toml cal --corner ss_cold --samples 0`, 29 s; one SFDR run,
   `signoff sim signoff/vga.toml sfdr --corner tt`, 10.6 s.
-- CI: the whole `.ci/run` on a fresh clone with an empty HOME took 1243 s of wall time on this
-  machine (2026-12-25, vga_core extracted, ending SIGNOFF OPEN for signoff/vga.toml with the
-  rows of signoff/pending open and SIGNOFF PASS for signoff/vga_core.toml). Before the layout it
-  took 310 s.
+- CI: the whole `.ci/run` on a fresh clone with an empty HOME took 1237, 1243 and 1343 s of wall
+  time in three runs on this machine (2026-12-25, vga_core extracted, each ending SIGNOFF OPEN
+  for signoff/vga.toml with the rows of signoff/pending open and SIGNOFF PASS for
+  signoff/vga_core.toml; the last run is of the current benches). Before the layout it took 310
+  s.
 
 ## Layout of the tree
 

@@ -12,4 +12,4 @@ diode. With a 60 uA CMFB tail the output CM sat 12 mV low. A 50 uA tail gives th
 -0.72 mV at ff_hot (schematic).
 
 On the extracted core (`signoff sim signoff/vga.toml headroom`, 2026-12-25) the same bench prints
-0.72 mV at tt, -2.73 mV at ss_cold and 1.93 mV at ff_hot.
+0.72 mV at tt, -2.74 mV at ss_cold and 1.93 mV at ff_hot.
