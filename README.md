@@ -207,7 +207,7 @@ kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Its last lin
 verdict, and only SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN.
 
 What is not met or not built yet is in signoff/pending, which `make test` prints. A whole
-`make test` takes 21 to 23 minutes on 8 cores, most of it the 63 calibration runs on the
+`make test` takes 19 to 23 minutes on 8 cores, most of it the 63 calibration runs on the
 extracted core.
 
 Outside CI:
@@ -229,10 +229,10 @@ Outside CI:
 - CPU time on the schematic core (2026-12-24, 8 cores, one ngspice thread a run): one cal run at ss_cold,
   `signoff sim signoff/vga.toml cal --corner ss_cold --samples 0`, 29 s; one SFDR run,
   `signoff sim signoff/vga.toml sfdr --corner tt`, 10.6 s.
-- CI: the whole `.ci/run` on a fresh clone with an empty HOME took 1237, 1243 and 1343 s of wall
-  time in three runs on this machine (2026-12-25, vga_core extracted, each ending SIGNOFF OPEN
-  for signoff/vga.toml with the rows of signoff/pending open and SIGNOFF PASS for
-  signoff/vga_core.toml; the last run is of the current benches). Before the layout it took 310
+- CI: the whole `.ci/run` on a fresh clone with an empty HOME took 1237, 1243, 1343 and 1147 s
+  of wall time in four runs on this machine (2026-12-25, vga_core extracted, each ending SIGNOFF
+  OPEN for signoff/vga.toml with the rows of signoff/pending open and SIGNOFF PASS for
+  signoff/vga_core.toml; the last two are of the current benches). Before the layout it took 310
   s.
 
 ## Layout of the tree
