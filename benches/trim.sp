@@ -10,7 +10,7 @@ Nosvel trim DAC transfer at 18 dB, every code
 .include ../ip/sa_comp.spice
 .include ../ip/vga.spice
 .param vdd=1.8
-.options num_threads=1
+.options num_threads=1 klu
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -48,6 +48,8 @@ Cn voutn 0 2p
 .control
 dc vcode 0 63 1
 let pin_mv = (v(voutp) - v(voutn)) / 8 * 1000
+set numdgt=12
+wrdata trim_out.txt pin_mv
 let zero_mv = (pin_mv[31] + pin_mv[32]) / 2
 let step_mv = (pin_mv[63] - pin_mv[0]) / 63
 let span_lo_mv = pin_mv[0] - zero_mv
