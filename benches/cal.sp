@@ -13,7 +13,7 @@ Nosvel VGA power-up offset calibration with the SAR logic in the loop
 .param vdd=1.8
 * The library path is quoted on the .model line itself: ngspice keeps the case of a quoted
 * string there, but lowercased it when it came through a .param.
-.options num_threads=1
+.options num_threads=1 klu
 
 * SUPPLIES
 * The bench's buffers and bridges run from their own supply, so vdd carries the IP alone.
@@ -81,7 +81,9 @@ Cn voutn 0 2p
 
 .control
 save v(vdd) v(voutp) v(voutn) i(vdd) v(clk) v(rst_n) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 1n 8.4u
+* TMAX is raised from the 1 ns that tstep implies to 5 ns for speed. The edges of the sources
+* and bridges still force their own time points.
+tran 1n 8.4u 0 5n
 let vsupply = v(vdd)[0]
 let vhalf = vsupply / 2
 let vdiff = v(voutp) - v(voutn)
