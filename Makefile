@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV   := build/venv
 CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim gds cal test pytest signoff switch blocks crossings clean
+.PHONY: all cosim gds cal test pytest signoff switch blocks crossings plots clean
 
 all: cosim
 
@@ -62,6 +62,11 @@ crossings: cosim gds $(VENV)/bin/pytest
 	  PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/crossings.toml $$bench \
 	    --corner $$corner --samples 0 2>&1 | grep "^$$bench " || echo "$$bench $$corner: no figures"; \
 	done; done
+
+# Datasheet curves in doc/, from the runs of the last sign-off.
+plots: $(VENV)/bin/pytest
+	$(VENV)/bin/python -c "import matplotlib" 2>/dev/null || $(VENV)/bin/pip install --quiet matplotlib
+	$(VENV)/bin/python doc/plots.py
 
 clean:
 	rm -rf build

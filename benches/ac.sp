@@ -63,6 +63,8 @@ let g0 = db(v(o0p,o0n)/v(in0p,in0n))
 let g6 = db(v(o6p,o6n)/v(in6p,in6n))
 let g12 = db(v(o12p,o12n)/v(in12p,in12n))
 let g18 = db(v(o18p,o18n)/v(in18p,in18n))
+set numdgt=8
+wrdata ac_out.txt g0 g6 g12 g18
 meas ac gain_0db find g0 at=100k
 meas ac gain_6db find g6 at=100k
 meas ac gain_12db find g12 at=100k
