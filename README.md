@@ -8,7 +8,10 @@ first stage of the OTA. In simulation the logic runs inside ngspice through d_co
 
 The core (OTA, CMFB, trim DAC and bias) is drawn by layout/vga_core.py, and every bench runs on
 its extracted netlist. The feedback network, vcm_ref and the comparator are not drawn yet and
-run as schematic transistors.
+run as schematic transistors. A Python model (nosvel/model.py) takes its parameters from block
+runs made at the same corner, gives 4096-point spectra and a 1000-sample calibration yield, and
+is held to the transistors on SFDR. vga_cal goes through the stock OpenROAD flow. The datasheet
+is doc/datasheet.md.
 
 ## Block diagram
 
@@ -59,10 +62,10 @@ at six clocks a bit, holds the code after done, stops cmp_clk and then lets g_se
 
 ## Results
 
-Run: `signoff run signoff/vga.toml`, 2026-12-25, with vga_core from its extracted layout
-(Magic, capacitance only) and vga_fb, vcm_ref and sa_comp from their schematics. signoff labels
-such a mixed run "met on the schematic", since three cells have no layout. Verdict: SIGNOFF OPEN,
-with every failing item on signoff/pending. Worst value over the corners tt (1.8 V, 27 C),
+Run: `signoff run signoff/vga.toml` inside `.ci/run` on a fresh clone, 2026-12-25, with vga_core
+from its extracted layout (Magic, capacitance only) and vga_fb, vcm_ref and sa_comp from their
+schematics. signoff labels such a mixed run "met on the schematic", since three cells have no
+layout. Verdict: SIGNOFF PASS (39 of 39 spec items, 3 of 3 faults). Worst value over the corners tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), unless the
 row names fewer. In the source column, "extracted core" means the figure comes from that mixed
 netlist.
@@ -85,12 +88,12 @@ netlist.
 | phase_margin_dm | differential loop at 0 dB, broken at the core's ports | >= 55 deg | 59.8 deg (ff_hot) | met | extracted core |
 | phase_margin_cm | CMFB loop, broken inside the core | >= 55 deg | 68.0 deg (ff_hot) | met | schematic cells of the core |
 | cm_settling | output CM within 5 mV, from enable | <= 1 us | 0.56 us (ss_cold) | met | extracted core |
-| model_sfdr_agreement | model SFDR less transistor SFDR | +-3 dB | not measured | pending: no model yet | - |
+| model_sfdr_agreement | model SFDR less transistor SFDR, same tone and record | +-3 dB | -2.80 dB (ff_hot) | met | model against extracted core |
 | logic_bench | failures of the logic bench | 0 | 0 | met | RTL, Icarus |
 | logic_reset | unknown outputs after reset | 0 | 0 | met | RTL, Icarus |
-| flow_setup_slack | routed logic, slow and fast, 5% derate | >= 0 ns | not measured | pending: no flow yet | - |
-| flow_hold_slack | same, hold | >= 0 ns | not measured | pending: no flow yet | - |
-| flow_violations | routing DRC and antenna | 0 | not measured | pending: no flow yet | - |
+| flow_setup_slack | routed logic, slow and fast, 5% derate | >= 0 ns | 77.571 ns (slow) | met | routed vga_cal, OpenROAD |
+| flow_hold_slack | same, hold | >= 0 ns | 0.155 ns (fast) | met | routed vga_cal, OpenROAD |
+| flow_violations | routing DRC and antenna | 0 | 0 | met | routed vga_cal, OpenROAD |
 
 Project rows (signoff/vga.toml and signoff/vga_core.toml):
 
@@ -106,6 +109,9 @@ Project rows (signoff/vga.toml and signoff/vga_core.toml):
 | cmfb_pair_headroom | V_DS of the CMFB input devices | >= 0.2 V | 0.590 V (ss_cold) | met | extracted core |
 | output_cm_error | output CM less VDD/2 | +-10 mV | -2.74 mV (ss_cold) | met | extracted core |
 | gain_mismatch_0db .. _18db | gain error in 20 mismatch samples, tt | +-0.3 dB | 0.085 dB (18 dB, sample 1) | met | extracted core |
+| model_offset_yield | model: share of 1000 samples within +-2 mV, 1.62 V, -40 C | >= 0.95 | 1.0 (all corners) | met | model |
+| model_offset_yield_1mv | same within +-1 mV (stretch) | >= 0.95 | 0.962 (ss_cold) | met | model |
+| model_trim_dnl_low, _high | DAC step against the mean step, as the model reads it | +-0.5 LSB | -0.046 LSB (ss_cold) | met | model, levels from the extracted core |
 | open_loop_gain (vga_core.toml) | open-loop DC gain with the 0 dB load | >= 60 dB | 63.2 dB (ff_hot) | met | extracted core alone |
 
 The four headroom rows come from `signoff sim signoff/vga.toml headroom` at each corner on the
@@ -134,10 +140,79 @@ devices, no mismatch).
 The noise figure is .noise of the continuous-time amplifier; ngspice has no periodic noise
 analysis, and the comparator and logic are idle after calibration.
 
-Two planted faults are caught. tests/faults/comparator_inputs_swapped.patch makes cal_typical
-fail in signoff/vga.toml, and tests/faults/pair_gates_crossed.patch, which crosses the gates of
-one A part and one B part of the input pair's common centroid, fails LVS in
-signoff/vga_core.toml.
+Four planted faults are caught, each a patch that signoff applies to a copy:
+
+| patch | slip | caught by |
+|---|---|---|
+| tests/faults/comparator_inputs_swapped.patch | the comparator's input gates swapped | cal_typical (signoff/vga.toml) |
+| tests/faults/trim_msb_short.patch | one unit pair of the DAC plan typed as bit 4 instead of bit 5, schematic to match (MSB 30 units, bit 4 18) | model_trim_dnl_low: -3.98 to -4.01 LSB (signoff/vga.toml) |
+| tests/faults/cmp_read_early.patch | vga_cal reads cmp on the edge that raises cmp_clk | logic_bench: 420 failures (signoff/vga.toml) |
+| tests/faults/pair_gates_crossed.patch | the gates of one A and one B part of the input pair crossed in the layout script | lvs (signoff/vga_core.toml) |
+
+The logic bench's make targets fail only when a bench prints no figure, so that a fault shows as
+a figure that signoff judges.
+
+## Model
+
+nosvel/model.py is a numpy model of the VGA. The model bench (`model` in signoff/vga.toml,
+python3 -m nosvel.model_bench) simulates its blocks at the run's corner through signoff's header
+and cells, writes the parameters to model_parameters.json in the run folder, runs the model and
+runs the transistor SFDR deck (benches/sfdr.sp) at the same tone, record and corner. Every figure
+it prints comes from the model, except sfdr_transistor_dbc.
+
+| term | block runs (benches/model/ unless named) | equation |
+|---|---|---|
+| gain error | feedback.sp (input and tap paths of vga_fb with their switches, at each gain), open_loop.sp (A(f) of the extracted core with the 18 dB load) | ratio x T/(1+T) at 100 kHz, T = A(f) / (1 + ratio) |
+| offset before trim | offset.sp at mid-scale trim, nominal and 12 mismatch seeds (101 to 112) | Gaussian population with the seeds' sigma at the OTA input, and the calibration-to-normal mode shift with its own sigma |
+| trim steps | benches/trim.sp, all 64 codes | OTA-input levels in normal mode, shifted to calibration mode by offset.sp |
+| comparator | comparator_offset.sp (0.25 mV ramp, 8 mismatch seeds 201 to 208), comparator_noise.sp (.noise at the start of evaluation) | threshold and noise per decision; the noise bandwidth is taken as 1/(2 t_decide), an estimate |
+| search | - | vga_cal's sequence: MSB first, cmp = 1 clears the trial bit, half-step cell after done |
+| noise | benches/noise.sp | the 1 MHz density at 18 dB, white up to fs/2, seeded (seed 4096) where a spectrum needs it |
+| third-order distortion | dc_transfer.sp (closed-loop DC transfer at 18 dB), output_impedance.sp (closed-loop Z_out), stage1.sp (input-pair transfer, schematic OTA cells), open_loop.sp | passive part + OTA part x Z_out(3f)/Z_out(0) + pair cubic on vout/A(f), as phasors (doc/notes/model_hd3.md) |
+
+The SFDR compared with the transistors comes from a noiseless 1024-point record at 332.03125 kHz
+and 1.0 Vppd, since ngspice's devices are silent in transient. The 4096-point spectrum (M = 67,
+327.15 kHz) carries the noise. The yield draws 1000 samples with seed 20261225 and reports the
+worst residual over the four gains. It leaves out the DAC's own mismatch and comparator
+metastability.
+
+Model bench, same run as the results table (extracted core, the model's figures):
+
+| figure | tt | ss_cold | ff_hot | tt, 1.62 V, -40 C | ff_hot, 1.62 V, -40 C |
+|---|---|---|---|---|---|
+| SFDR, model (dBc) | 95.17 | 85.51 | 94.46 | 92.46 | 93.55 |
+| SFDR, transistors (dBc) | 96.39 | 85.27 | 97.26 | 93.06 | 94.38 |
+| model less transistors (dB) | -1.22 | +0.24 | -2.80 | -0.60 | -0.83 |
+| SFDR of the 4096-point spectrum with noise (dBc) | 86.34 | 87.20 | 85.83 | 87.69 | 88.25 |
+| SNR of the 4096-point spectrum (dB) | 62.07 | 62.93 | 61.56 | 63.42 | 63.98 |
+| yield within +-2 mV | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
+| yield within +-1 mV | 0.952 | 0.962 | 0.935 | 0.980 | 0.969 |
+| worst residual (mV) | 1.59 | 1.54 | 1.81 | 1.43 | 1.50 |
+| offset sigma before trim, OTA input (mV) | 0.534 | 0.519 | 0.533 | 0.527 | 0.527 |
+| trim step at the pins (mV) | 0.530 | 0.458 | 0.601 | 0.454 | 0.451 |
+| gain error at 18 dB (dB) | 0.053 | 0.056 | 0.052 | 0.054 | 0.053 |
+
+The ss_cold column is at 1.62 V and -40 C already. The transistor cal runs give 20 of 20 within
++-1 mV at each corner, so the model's +-1 mV yield is the more cautious figure.
+
+## Calibration logic through the flow
+
+flow/run_flow.sh runs the stock OpenROAD flow on rtl/vga_cal.sv for sky130hd (flow/config.mk,
+flow/constraint.sdc) in build/flow, up to the finished GDS, and stops before the flow's `make
+lvs`, which fails as installed. flow/figures.tcl then reads the routed design and its SPEF with
+the SDC again and prints the worst setup and hold slack over the slow (ss, 100 C, 1.60 V) and
+fast (ff, -40 C, 1.95 V) Liberty corners, and the routing DRC count plus check_antennas'
+count. The clock is 10 MHz with a 5% derate (early 0.95, late 1.05), and the port budgets are
+20 ns from the registers' mean clock arrival.
+
+| figure | slow | fast |
+|---|---|---|
+| setup slack (ns) | 77.571 | 78.955 |
+| hold slack (ns) | 0.497 | 0.155 |
+| routing DRC and antenna violations | 0 | |
+
+The block has 193 cells after synthesis (32 flip-flops) and 291 after the clock tree and
+repair, on a 5561 um2 die at 40% utilisation. The run takes 90 s of wall time on two cores.
 
 ## Layout
 
@@ -173,6 +248,11 @@ project's. Every run gave its figures. One figure misses a project limit: the ma
 VGA in calibration mode has 0.1995 V at fs_cold, against 0.2 V. It is on signoff/pending
 (`crossings_tail_headroom`), and doc/notes/finger_width_corners.md gives the cause.
 
+After the cal bench took KLU and the 5 ns step ceiling, its three crossing runs were made again
+(`make crossings`, 2026-12-25, stopped after the cal runs). Code, clocks and residuals came out
+as in the table (-0.183, -0.193 and -0.256 mV). The other four benches have not changed since
+their crossing runs.
+
 | figure | sf_cold | fs_cold | ff_low_hot | limit | source |
 |---|---|---|---|---|---|
 | cal residual, 0 dB, input-referred (mV) | -0.183 | -0.193 | -0.256 | +-2 | extracted core |
@@ -198,23 +278,26 @@ extracted fingers away from tt (doc/notes/finger_width_corners.md).
 Two commands do all the work on a fresh machine of this kind, from the project's root:
 
     make cal      # builds the d_cosim library and the core's GDS, runs the calibration at tt: prints residual_mv and code
-    make test     # pytest of the spectrum code, then signoff run on every configuration in signoff/
+    make test     # pytest of the spectrum code and the model, then signoff run on every configuration in signoff/
 
 `.ci/run` installs what these use (apt: make, patch; pip, in build/venv: pytest and numpy) and calls `make test`. The project needs these tools on the machine: ngspice
 45 with d_cosim and `ngspice vlnggen`, Verilator, Icarus Verilog, Python 3 with numpy and the
 klayout module ($PYTHON_EXE, or python3), Magic, Netgen and KLayout for the checks, the SKY130
-kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN.
+kit under $PDK_ROOT, OpenROAD-flow-scripts under $FLOW_HOME with OpenROAD and Yosys, and
+`signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS
+is signed off. Today both configurations end SIGNOFF PASS.
 
 What is not met or not built yet is in signoff/pending, which `make test` prints. A whole
-`make test` takes 19 to 23 minutes on 8 cores, most of it the 63 calibration runs on the
-extracted core.
+`make test` takes about 24 minutes on 8 cores: the spec items 18 minutes, with the 63
+calibration runs and the six model-bench runs the largest parts, and the three faults of
+signoff/vga.toml 5 minutes after them.
 
 Outside CI:
 
     make switch   # R_on of the input switch against node voltage, ss, 1.62 V, -40 C
     make blocks   # the comparator and vcm_ref block benches
     make crossings  # cal, sfdr, stb, startup and headroom at sf and fs, 1.62 V, -40 C and ff, 1.62 V, 85 C
+    make plots    # the datasheet's curves in doc/ from build/signoff/vga/spec (installs matplotlib in build/venv)
 
 ## Records
 
@@ -223,17 +306,20 @@ Outside CI:
   tap switch reads 8.03 times R_on,in.
 - Block benches (`make blocks`, schematic, tt, kit spinit in the run folder): the comparator
   decides in 2.04 ns and kicks 13.1 mV back onto its inputs. vcm_ref settles in 191.7 ns.
-- CPU time of one extracted cal run at tt, `signoff sim signoff/vga.toml cal --corner tt
-  --samples 0`: 133 s of user time (2026-12-25). The same run on the schematic core took under
-  30 s, so the 63 cal runs of a whole sign-off now take about 17 minutes of wall time on 8 cores.
+- CPU time of one extracted cal run: 133 s of user time at tt (`signoff sim signoff/vga.toml cal
+  --corner tt --samples 0`, 2026-12-25) with the default sparse solver and a 1 ns step ceiling.
+  With KLU and a 5 ns ceiling the mean of nine runs (tt, ss_cold, ff_hot, each nominal and
+  with mismatch seeds 1 and 2) fell from 101.9 s to 38.6 s of ngspice user time, with the same
+  code, clocks, residual and power to six digits (2026-12-25, the machine shared with other runs).
+- Model bench in CI (2026-12-25): 158 to 203 s of wall time a run, most of it the trim sweep and
+  the transistor SFDR deck; one run took 445 s while the faults ran beside it.
 - CPU time on the schematic core (2026-12-24, 8 cores, one ngspice thread a run): one cal run at ss_cold,
   `signoff sim signoff/vga.toml cal --corner ss_cold --samples 0`, 29 s; one SFDR run,
   `signoff sim signoff/vga.toml sfdr --corner tt`, 10.6 s.
-- CI: the whole `.ci/run` on a fresh clone with an empty HOME took 1237, 1243, 1343 and 1147 s
-  of wall time in four runs on this machine (2026-12-25, vga_core extracted, each ending SIGNOFF
-  OPEN for signoff/vga.toml with the rows of signoff/pending open and SIGNOFF PASS for
-  signoff/vga_core.toml; the last two are of the current benches). Before the layout it took 310
-  s.
+- CI: the whole `.ci/run` on a fresh clone with an empty HOME took 1430 s of wall time with the
+  model, the flow and four faults (2026-12-25, SIGNOFF PASS for both configurations). Before the
+  model and the flow, four runs took 1237, 1243, 1343 and 1147 s (SIGNOFF OPEN on the rows then
+  pending), and before the layout 310 s.
 
 ## Layout of the tree
 
@@ -242,8 +328,9 @@ Outside CI:
 | ip/ | SPICE subcircuits, one block a file |
 | layout/ | vga_core.py, the drawn core (klayout.db); plot_layout.py, the picture in doc/ |
 | rtl/ | vga_cal and its d_cosim wrapper, logic and reset benches, Makefile |
-| benches/ | ngspice decks: ac, stb, startup, cal, sfdr, noise, trim, headroom, ol_gain, switch, block benches |
-| nosvel/ | spectrum.py: SFDR, HD2, HD3, THD, SNR, SINAD, ENOB of a coherent record |
-| tests/ | pytest cases of the spectrum code, their inputs and generator, planted faults (circuit and layout) |
+| flow/ | ORFS configuration, SDC and post-CTS repair of vga_cal, run_flow.sh and figures.tcl |
+| benches/ | ngspice decks: ac, stb, startup, cal, sfdr, noise, trim, headroom, ol_gain, switch, block benches; model/, the model bench's block decks |
+| nosvel/ | spectrum.py: SFDR, HD2, HD3, THD, SNR, SINAD, ENOB of a coherent record; model.py, the VGA model; model_bench.py, its bench |
+| tests/ | pytest cases of the spectrum code and the model, their inputs and generators, planted faults (circuit, layout and logic) |
 | signoff/ | vga.toml, vga_core.toml (the core alone), crossings.toml (outside CI), the specification's vga.limits.toml (unchanged copy), pending |
-| doc/ | design_review.rst, notes/ on each design failure met, the layout picture |
+| doc/ | datasheet.md, design_review.rst, notes/ on each design failure met, plots.py and the curves it draws, the layout picture |
