@@ -213,6 +213,17 @@ def gain_response(runs):
 
 # SPECTRA
 
+def spectrum_axes(ax, bottom, title, figures, n):
+    ax.set_xlim(0, spectrum.FS / 2e6)
+    ax.set_ylim(bottom, 10)
+    ax.set_xlabel("Frequency (MHz)")
+    ax.set_ylabel("Power per bin (dBc)")
+    ax.set_title(f"{title} at 18 dB, {figures['amplitude_vppd']:.2f} Vppd at "
+                 f"{figures['fundamental_hz'] / 1e3:.2f} kHz, {n} points", fontsize=10)
+    ax.grid(True, color="0.88")
+    ax.legend(fontsize=7, loc="upper right")
+
+
 def spectrum_18db(runs):
     transistor_path = os.path.join(run_folder(runs, "sfdr", "tt"), "sfdr_out.txt")
     model_path = os.path.join(run_folder(runs, "model", "tt"), f"model_record_{spectrum.N}.txt")
@@ -233,15 +244,7 @@ def spectrum_18db(runs):
     ax.plot(frequency[above] / 1e6, level[above], "o", markersize=5, markerfacecolor="none",
             markeredgecolor="C3", label=f"model, SFDR {model_figures['sfdr_dbc']:.1f} dB")
 
-    ax.set_xlim(0, spectrum.FS / 2e6)
-    ax.set_ylim(bottom, 10)
-    ax.set_xlabel("Frequency (MHz)")
-    ax.set_ylabel("Power per bin (dBc)")
-    ax.set_title(f"Output spectrum at 18 dB, {transistor_figures['amplitude_vppd']:.2f} Vppd at "
-                 f"{transistor_figures['fundamental_hz'] / 1e3:.2f} kHz, {spectrum.N} points",
-                 fontsize=10)
-    ax.grid(True, color="0.88")
-    ax.legend(fontsize=7, loc="upper right")
+    spectrum_axes(ax, bottom, "Output spectrum", transistor_figures, spectrum.N)
     footer = f"sfdr bench on the {EXTRACTED} and the noiseless model\n{run_name(runs)}, tt"
     return fig, "spectrum_18db.png", footer, [transistor_path, model_path]
 
@@ -257,15 +260,8 @@ def spectrum_4096(runs):
             label=f"model with noise, SFDR {figures['sfdr_dbc']:.1f} dB, "
                   f"SNR {figures['snr_db']:.1f} dB, SINAD {figures['sinad_db']:.1f} dB")
 
-    ax.set_xlim(0, spectrum.FS / 2e6)
-    ax.set_ylim(10.0 * np.floor(level.min() / 10.0) - 10.0, 10)
-    ax.set_xlabel("Frequency (MHz)")
-    ax.set_ylabel("Power per bin (dBc)")
-    ax.set_title(f"Model output spectrum at 18 dB, {figures['amplitude_vppd']:.2f} Vppd at "
-                 f"{figures['fundamental_hz'] / 1e3:.2f} kHz, {model.SPECTRUM_N} points",
-                 fontsize=10)
-    ax.grid(True, color="0.88")
-    ax.legend(fontsize=7, loc="upper right")
+    spectrum_axes(ax, 10.0 * np.floor(level.min() / 10.0) - 10.0, "Model output spectrum",
+                  figures, model.SPECTRUM_N)
     footer = f"model with white noise from its noise density\n{run_name(runs)}, tt"
     return fig, "spectrum_4096.png", footer, [path]
 
