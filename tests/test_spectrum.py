@@ -80,6 +80,19 @@ def test_known_answer_differential():
     assert figures["spur_bin"] == 51
 
 
+def test_record_of_4096_points():
+    samples = spectrum.load_record(case("hd3_70_n4096.txt"), n=4096)
+    figures = spectrum.analyze(samples, n=4096, m=67)
+    assert figures["fundamental_hz"] == pytest.approx(67 * 20e6 / 4096)
+    assert figures["hd3_dbc"] == pytest.approx(-70.0, abs=0.05)
+    assert figures["sfdr_dbc"] == pytest.approx(70.0, abs=0.05)
+    assert figures["spur_bin"] == 201
+    with pytest.raises(ValueError, match="4096 samples, expected 1024"):
+        spectrum.load_record(case("hd3_70_n4096.txt"))
+    with pytest.raises(ValueError, match="not coherent"):
+        spectrum.analyze(samples, n=4096, m=69)
+
+
 def test_harmonic_beyond_nyquist_is_found_in_its_folded_bin():
     figures = figures_of("fold_h40.txt")
     assert figures["spur_bin"] == spectrum.harmonic_bin(40) == 344
