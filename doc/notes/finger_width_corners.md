@@ -35,3 +35,11 @@ ff_hot. At fs_cold the calibration-mode tail at 0.1995 V is recorded in the READ
 table and kept in signoff/pending as `crossings_tail_headroom`. The schematic figures away from
 tt are a guide only; a schematic line written by finger width (`w=1 m=32`) would get the same
 corner shift as the layout.
+
+The headroom bench at fs_cold on the extracted core (`signoff sim signoff/crossings.toml
+headroom --corner fs_cold`, 2026-12-25) shows why calibration mode is the lower of the two. The
+output CM sits 4.6 mV below vcm at 18 dB and 5.3 mV below it in calibration mode. At 18 dB the
+OTA inputs take eight ninths of their CM from the mixer's VDD/2 (0.8093 V), but in calibration
+mode the floating midpoint passes the output CM through whole (0.8047 V). The tail follows, at
+0.2036 V in normal mode and 0.1995 V in calibration mode.
+
