@@ -38,7 +38,7 @@ corner shift as the layout.
 
 The headroom bench at fs_cold on the extracted core (`signoff sim signoff/crossings.toml
 headroom --corner fs_cold`, 2026-12-25) shows why calibration mode is the lower of the two. The
-output CM sits 4.6 mV below vcm at 18 dB and 5.3 mV below it in calibration mode. At 18 dB the
+output CM sits 4.6 mV below VDD/2 at 18 dB and 5.3 mV below it in calibration mode. At 18 dB the
 OTA inputs take eight ninths of their CM from the mixer's VDD/2 (0.8093 V), but in calibration
 mode the floating midpoint passes the output CM through whole (0.8047 V). The tail follows, at
 0.2036 V in normal mode and 0.1995 V in calibration mode.
