@@ -15,11 +15,9 @@ from nosvel import model, spectrum  # noqa: E402
 
 SIGNOFF_RUNS = os.path.join("build", "signoff", "vga", "spec")
 CORNERS = ("tt", "ss_cold", "ff_hot")
-GAINS_DB = (0, 6, 12, 18)
 CAL_SAMPLES = 20
 RESIDUAL_LIMITS_MV = (1.0, 2.0)
 DNL_LIMIT_LSB = 0.5
-TRIM_CODES = 64
 
 EXTRACTED = "extracted core (vga_core from layout, other cells schematic)"
 CORNER_STYLES = {"tt": ("-", 1.4), "ss_cold": ("--", 0.8), "ff_hot": (":", 1.0)}
@@ -181,7 +179,7 @@ def gain_response(runs):
     sources, curves = [], {}
     for corner in CORNERS:
         path = os.path.join(run_folder(runs, "ac", corner), "ac_out.txt")
-        table = read_table(path, 2 * len(GAINS_DB))
+        table = read_table(path, 2 * len(model.GAINS_DB))
         for column in range(2, table.shape[1], 2):
             if np.max(np.abs(table[:, column] - table[:, 0])) > 1e-6 * np.max(table[:, 0]):
                 raise InputError(f"{path}: frequency column {column + 1} differs from column 1")
@@ -190,12 +188,12 @@ def gain_response(runs):
 
     fig = figure()
     ax = fig.add_axes([0.1, 0.2, 0.86, 0.7])
-    for index, gain in enumerate(GAINS_DB):
+    for index, gain in enumerate(model.GAINS_DB):
         for corner in CORNERS:
             style, width = CORNER_STYLES[corner]
             table = curves[corner]
             ax.semilogx(table[:, 0], table[:, 2 * index + 1], style, linewidth=width,
-                        color=f"C{index}", label=f"{gain} dB" if corner == "tt" else None)
+                        color=f"C{index}", label=f"{gain:.0f} dB" if corner == "tt" else None)
     for corner in CORNERS[1:]:
         style, width = CORNER_STYLES[corner]
         ax.plot([], [], style, linewidth=width, color="0.3", label=corner)
@@ -315,9 +313,9 @@ def trim_transfer(runs):
     sources, tables = [], {}
     for corner in CORNERS:
         path = os.path.join(run_folder(runs, "trim", corner), "trim_out.txt")
-        table = read_table(path, 2, rows=TRIM_CODES)
-        if not np.array_equal(table[:, 0], np.arange(TRIM_CODES)):
-            raise InputError(f"{path}: codes are not 0..{TRIM_CODES - 1}")
+        table = read_table(path, 2, rows=model.TRIM_CODES)
+        if not np.array_equal(table[:, 0], np.arange(model.TRIM_CODES)):
+            raise InputError(f"{path}: codes are not 0..{model.TRIM_CODES - 1}")
         tables[corner] = table
         sources.append(path)
 
@@ -328,8 +326,7 @@ def trim_transfer(runs):
         code, pin_mv = tables[corner][:, 0], tables[corner][:, 1]
 
         # DNL as the trim bench reads it, each step against the mean step over the span.
-        step = (pin_mv[-1] - pin_mv[0]) / (TRIM_CODES - 1)
-        error = np.diff(pin_mv) / step - 1.0
+        step, error = model.trim_dnl(pin_mv)
         style, width = CORNER_STYLES[corner]
         transfer.plot(code, pin_mv, style, linewidth=width, color=TRIM_COLOURS[corner],
                       marker=".", markersize=3, label=f"{corner}, mean step {step:.3f} mV")
@@ -338,7 +335,7 @@ def trim_transfer(runs):
     for sign in (-1, 1):
         dnl.axhline(sign * DNL_LIMIT_LSB, linestyle="--", color="0.3", linewidth=0.9)
 
-    transfer.set_xlim(-1, TRIM_CODES)
+    transfer.set_xlim(-1, model.TRIM_CODES)
     transfer.set_ylabel("Offset at the pins (mV)")
     transfer.set_title("Trim DAC transfer at 18 dB, extracted core", fontsize=10)
     transfer.grid(True, color="0.88")

@@ -204,10 +204,14 @@ def trim_levels(parameters):
     return normal, normal + shift
 
 
+def trim_dnl(pins_mv):
+    """Mean step over the span, and each step against it in LSB."""
+    step = (pins_mv[-1] - pins_mv[0]) / (len(pins_mv) - 1)
+    return step, np.diff(pins_mv) / step - 1.0
+
+
 def trim_step(parameters):
-    pins = parameters["trim_pin_mv"]
-    step = (pins[-1] - pins[0]) / (TRIM_CODES - 1)
-    dnl = np.diff(pins) / step - 1.0
+    step, dnl = trim_dnl(parameters["trim_pin_mv"])
     return step, float(dnl.min()), float(dnl.max())
 
 

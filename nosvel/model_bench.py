@@ -162,7 +162,7 @@ def parameters_from_blocks():
     printed, _ = simulate("offset", block("offset"))
     parameters["out_cal_mv"] = need(printed, "out_cal_mv", "offset")
     parameters["out_normal_mv"] = need(printed, "out_normal_mv", "offset")
-    gain = 1.0 + parameters["ratio"][3]
+    gain = model.noise_gain(parameters, 3)
     cal, mode = [], []
     for seed in OFFSET_SEEDS:
         printed, _ = simulate("offset", block("offset"), seed=seed)
@@ -228,9 +228,10 @@ def main():
         path = os.path.join(folder, "model_parameters.json")
         with open(path, "w", encoding="utf-8") as stream:
             json.dump(parameters, stream, indent=1)
-        result = model.figures(model.load_parameters(path))
+        checked = model.load_parameters(path)
+        result = model.figures(checked)
         measured = transistor_sfdr()
-        write_outputs(model.load_parameters(path), folder)
+        write_outputs(checked, folder)
     except (BenchError, model.ModelError, OSError) as error:
         print(f"nosvel.model_bench: {error}", file=sys.stderr)
         return 1
