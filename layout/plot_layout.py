@@ -4,7 +4,7 @@ import zlib
 
 import klayout.lay as lay
 
-from vga_core import LAYERS
+from devices import LAYERS
 
 GDS = "build/gds/vga_core.gds"
 PNG = "doc/vga_core_layout.png"
