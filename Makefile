@@ -10,15 +10,16 @@ cosim:
 	$(MAKE) -C rtl cosim
 
 # LAYOUT
-# The drawn core is built from its script and never committed.
+# Each drawn cell is built from its script and never committed.
 PYTHON_EXE ?= python3
-gds: build/gds/vga_core.gds
+CELLS := vga_core
+gds: $(CELLS:%=build/gds/%.gds)
 
-build/gds/vga_core.gds: layout/vga_core.py
-	$(PYTHON_EXE) layout/vga_core.py
+build/gds/%.gds: layout/%.py layout/devices.py
+	$(PYTHON_EXE) layout/$*.py
 
-doc/vga_core_layout.png: build/gds/vga_core.gds layout/plot_layout.py
-	$(PYTHON_EXE) layout/plot_layout.py
+doc/%_layout.png: build/gds/%.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $*
 
 # CALIBRATION AT TT
 cal: cosim gds
