@@ -12,6 +12,7 @@ Nosvel VGA SFDR at 18 dB, 1.0 Vppd output at 332.03125 kHz
 .param vdd=1.8
 .param fin=332.03125k
 .param amp=32.1m
+.param cm_shift=0
 .options num_threads=1 reltol=1e-5 vntol=1e-7 abstol=1e-13
 
 * SUPPLY AND BIAS
@@ -20,8 +21,9 @@ Ib vdd ibias 10u
 
 * INPUT
 * 0.1284 Vppd behind 50 Ohm a side puts 0.1259 Vppd on the pins and 1.0 Vppd at the output.
-Vsp sp 0 SIN({vdd/2} {amp} {fin})
-Vsn sn 0 SIN({vdd/2} {-amp} {fin})
+* cm_shift moves the mixer's common mode from VDD/2.
+Vsp sp 0 SIN({vdd/2+cm_shift} {amp} {fin})
+Vsn sn 0 SIN({vdd/2+cm_shift} {-amp} {fin})
 Rsp sp vinp 50
 Rsn sn vinn 50
 

@@ -1,4 +1,4 @@
-Nosvel VGA loop gain of the differential loop at 0 dB and of the CMFB loop, and the output CM step
+Nosvel VGA loop gain of the differential loop at every gain and source resistance, of the CMFB loop, and the output CM step
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/ota.spice
 .include ../ip/cmfb.spice
@@ -14,14 +14,21 @@ Nosvel VGA loop gain of the differential loop at 0 dB and of the CMFB loop, and 
 * SUPPLY
 Vdd vdd 0 {vdd}
 
-* VGA AT 0 DB THROUGH THE CORE'S PORTS
+* VGA THROUGH THE CORE'S PORTS
 * Trim at mid-scale. The differential loop and the CM step reach vga_core only through its ports,
-* so they run on the extracted core as well.
+* so they run on the extracted core as well. The mixer drives the pins through Rsp and Rsn,
+* which the control section steps from 0 to an open input; the gain pins start at 0 dB.
 Ib vdd ibias 10u
-Vsp vinp 0 {vdd/2}
-Vsn vinn 0 {vdd/2}
+Vsp sp 0 {vdd/2}
+Vsn sn 0 {vdd/2}
+Rsp sp vinp 1m
+Rsn sn vinn 1m
+Vg0 g0 0 {vdd}
+Vg6 g6 0 0
+Vg12 g12 0 0
+Vg18 g18 0 0
 Xcore xpo xno outp outn vcm ibias vdd 0 0 0 0 0 vdd 0 vdd 0 vga_core
-Xfb vinp vinn xp xn outp outn vdd 0 0 0 0 vdd 0 vga_fb
+Xfb vinp vinn xp xn outp outn g0 g6 g12 g18 0 vdd 0 vga_fb
 Xref vdd vcm vdd 0 vcm_ref
 Cp outp 0 2p
 Cn outn 0 2p
@@ -67,34 +74,82 @@ Istp 0 outp dc 0 pulse(0 {istep} 100n 1n 1n 10u 20u)
 Istn 0 outn dc 0 pulse(0 {istep} 100n 1n 1n 10u 20u)
 
 .control
-save xp vdp#branch cells_outpo vcp#branch outp outn
+save xp vdp#branch cells_outpo vcp#branch outp outn vdd
+op
+let supply = v(vdd)
+set supply = "$&supply"
+destroy all
 
 * DIFFERENTIAL LOOP
-alter vdp ac = 1
-alter vdn ac = -1
-ac dec 40 1k 2G
-let v1 = v(xp)
-let i1 = i(vdp)
-alter vdp ac = 0
-alter vdn ac = 0
-alter idp ac = 1
-alter idn ac = -1
-ac dec 40 1k 2G
-let td = -1/(1-1/(2*(ac1.i1*v(xp) - ac1.v1*i(vdp)) + ac1.v1 + i(vdp)))
-let tdm = mag(td)
-let tdp = 180/pi*cph(td)
-let td_lf = real(td[0])
-alter idp ac = 0
-alter idn ac = 0
-meas ac fc_dm when tdm=1 fall=1
-meas ac ph_dm find tdp at=fc_dm
-let pm_dm = 180 + ph_dm
-echo "lf_dm = $&td_lf"
-if td_lf > 10
-  echo "pm_dm_deg = $&pm_dm"
-  let fc_dm_mhz = fc_dm / 1e6
-  echo "fc_dm_mhz = $&fc_dm_mhz"
+* Every gain at each source resistance: 0 Ohm, the 2.5 kOhm of the input pins, and a mixer
+* that is off. Each set prints its worst margin only when every loop in it has a positive
+* low-frequency gain above 20 dB.
+set gains = ( g0 g6 g12 g18 )
+set names = ( low mid open )
+set index = 0
+foreach rs 1m 2.5k 1meg
+  let index = $index + 1
+  set index = "$&index"
+  set name = "$names[$index]"
+  set worst = 1000
+  set valid = 1
+  alter rsp = $rs
+  alter rsn = $rs
+  foreach gain $gains
+    alter vg0 dc = 0
+    alter vg6 dc = 0
+    alter vg12 dc = 0
+    alter vg18 dc = 0
+    alter v$gain dc = $supply
+    alter vdp ac = 1
+    alter vdn ac = -1
+    ac dec 40 1k 2G
+    let v1 = v(xp)
+    let i1 = i(vdp)
+    alter vdp ac = 0
+    alter vdn ac = 0
+    alter idp ac = 1
+    alter idn ac = -1
+    ac dec 40 1k 2G
+    let td = -1/(1-1/(2*(ac1.i1*v(xp) - ac1.v1*i(vdp)) + ac1.v1 + i(vdp)))
+    let tdm = mag(td)
+    let tdp = 180/pi*cph(td)
+    let td_lf = real(td[0])
+    alter idp ac = 0
+    alter idn ac = 0
+    echo "lf_{$name}_{$gain} = $&td_lf"
+    if td_lf > 10
+      meas ac fc_dm when tdm=1 fall=1
+      meas ac ph_dm find tdp at=fc_dm
+      let pm_dm = 180 + ph_dm
+      let fc_dm_mhz = fc_dm / 1e6
+      echo "pm_{$name}_{$gain} = $&pm_dm"
+      echo "fc_{$name}_{$gain} = $&fc_dm_mhz"
+      if $index = 1
+        if $gain = g0
+          echo "pm_dm_deg = $&pm_dm"
+          echo "fc_dm_mhz = $&fc_dm_mhz"
+        end
+      end
+      let previous = $worst
+      if pm_dm < previous
+        set worst = "$&pm_dm"
+      end
+    else
+      set valid = 0
+    end
+    destroy all
+  end
+  if $valid = 1
+    if $index = 2
+      echo "pm_dm_2k5_deg = $worst"
+    else
+      echo "pm_dm_{$name}_deg = $worst"
+    end
+  end
 end
+alter vg0 dc = $supply
+alter vg18 dc = 0
 
 * CMFB LOOP
 alter vcp ac = 1
@@ -107,7 +162,7 @@ alter vcn ac = 0
 alter icp ac = 1
 alter icn ac = 1
 ac dec 40 1k 2G
-let tc = -1/(1-1/(2*(ac3.i3*v(cells_outpo) - ac3.v3*i(vcp)) + ac3.v3 + i(vcp)))
+let tc = -1/(1-1/(2*(ac1.i3*v(cells_outpo) - ac1.v3*i(vcp)) + ac1.v3 + i(vcp)))
 let tcm = mag(tc)
 let tcp = 180/pi*cph(tc)
 let tc_lf = real(tc[0])
@@ -126,24 +181,39 @@ end
 * CM STEP
 * The output CM jumps at once and the loop pulls it back, so the overshoot is the swing past
 * the final value and the 1% band is 1% of the peak deviation, both against that deviation.
-tran 0.1n 1u
-let cm = (v(outp) + v(outn)) / 2
-meas tran cm_after avg cm from=0.8u to=1u
-meas tran cm_top max cm from=100n to=1u
-meas tran t_top max_at cm from=100n to=1u
-meas tran cm_low min cm from=$&t_top to=1u
-let deviation = cm_top - cm_after
-let band = 0.01 * deviation
-let cm_error = abs(cm - cm_after)
-meas tran t_settled when cm_error=$&band cross=last from=100n to=1u
-let cm_step_peak_mv = 1e3 * deviation
-let cm_step_overshoot_pct = 0
-if cm_low < cm_after
-  let cm_step_overshoot_pct = 100 * (cm_after - cm_low) / deviation
+* Once from the mixer and once with it off.
+set index = 0
+foreach rs 1m 1meg
+  let index = $index + 1
+  set index = "$&index"
+  alter rsp = $rs
+  alter rsn = $rs
+  tran 0.1n 1u
+  let cm = (v(outp) + v(outn)) / 2
+  meas tran cm_after avg cm from=0.8u to=1u
+  meas tran cm_top max cm from=100n to=1u
+  meas tran t_top max_at cm from=100n to=1u
+  meas tran cm_low min cm from=$&t_top to=1u
+  let deviation = cm_top - cm_after
+  let band = 0.01 * deviation
+  let cm_error = abs(cm - cm_after)
+  meas tran t_settled when cm_error=$&band cross=last from=100n to=1u
+  let cm_step_peak_mv = 1e3 * deviation
+  let cm_step_overshoot_pct = 0
+  if cm_low < cm_after
+    let cm_step_overshoot_pct = 100 * (cm_after - cm_low) / deviation
+  end
+  let cm_step_settle_ns = 1e9 * (t_settled - 100n)
+  if $index = 1
+    echo "cm_step_peak_mv = $&cm_step_peak_mv"
+    echo "cm_step_overshoot_pct = $&cm_step_overshoot_pct"
+    echo "cm_step_settle_ns = $&cm_step_settle_ns"
+  else
+    echo "cm_step_open_peak_mv = $&cm_step_peak_mv"
+    echo "cm_step_open_overshoot_pct = $&cm_step_overshoot_pct"
+    echo "cm_step_open_settle_ns = $&cm_step_settle_ns"
+  end
+  destroy all
 end
-let cm_step_settle_ns = 1e9 * (t_settled - 100n)
-echo "cm_step_peak_mv = $&cm_step_peak_mv"
-echo "cm_step_overshoot_pct = $&cm_step_overshoot_pct"
-echo "cm_step_settle_ns = $&cm_step_settle_ns"
 .endc
 .end

@@ -33,13 +33,28 @@ XRn6 fn5 fn6 vss sky130_fd_pr__res_high_po w=3 l=21.8
 XRn7 fn6 fn7 vss sky130_fd_pr__res_high_po w=3 l=21.8
 XRn8 fn7 fn8 vss sky130_fd_pr__res_high_po w=3 l=21.8
 
+* LEAD CAPACITORS
+* With the mixer off the feedback factor is 1 at every gain, and the string into the OTA's
+* input capacitance put a pole near the crossover (9 deg at 18 dB, ff_hot). A capacitor from
+* each output to each tap bypasses the string above the crossover. Each tap has its own, so
+* the 18 dB bandwidth keeps its room while 0 dB gets the most lead. Bottom plates on the
+* outputs, which the OTA drives.
+XCl1p fp1 outp sky130_fd_pr__cap_mim_m3_1 W=24.35 L=24.35 ; 1.2 pF, tap 1
+XCl2p fp2 outp sky130_fd_pr__cap_mim_m3_1 W=19.85 L=19.85 ; 0.8 pF, tap 2
+XCl4p fp4 outp sky130_fd_pr__cap_mim_m3_1 W=14 L=14 ; 0.4 pF, tap 4
+XCl8p fp8 outp sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65 ; 0.5 pF, tap 8
+XCl1n fn1 outn sky130_fd_pr__cap_mim_m3_1 W=24.35 L=24.35
+XCl2n fn2 outn sky130_fd_pr__cap_mim_m3_1 W=19.85 L=19.85
+XCl4n fn4 outn sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XCl8n fn8 outn sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
+
 * SWITCHES AT THE VIRTUAL GROUND
 * Every gain and input switch is made of units of two fingers (N W=24 L=0.15, P W=12 L=0.35,
 * both LVT). The input switch has eight units and the switch of tap k has 8/k, so
 * R_on,k = k R_on,in and the switches drop out of the gain ratio. A one-finger unit reads
 * 19% high in the models, so no unit has a single finger. The N side carries the switch at
 * VDD/2 and 1.62 V, where the P side is nearly off.
-XSinpn ap cal_b xn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=192 nf=16 ad=55.68 as=55.68 pd=393.28 ps=393.28 ; input switch, 8 units, 57 Ohm at ss cold
+XSinpn ap cal_b xn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=192 nf=16 ad=55.68 as=55.68 pd=393.28 ps=393.28 ; input switch, 8 units, 61.1 Ohm at ss cold and VDD/2
 XSinpp ap cal_d xn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96 nf=16 ad=27.84 as=27.84 pd=201.28 ps=201.28
 XSinnn an cal_b xp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=192 nf=16 ad=55.68 as=55.68 pd=393.28 ps=393.28
 XSinnp an cal_d xp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96 nf=16 ad=27.84 as=27.84 pd=201.28 ps=201.28

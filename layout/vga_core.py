@@ -184,7 +184,7 @@ def draw_ota(layout):
     riser(cell, OTA_PINS["vctrl"], OTA_PIN_VIA, 64180)
 
     # NULLING RESISTORS
-    resistors = [res_high_po(cell, x, 64500, 2, 4) for x in (57100, 59700, 62300, 64900)]
+    resistors = [res_high_po(cell, x, 64500, 2, 5) for x in (57100, 59700, 62300, 64900)]
     fill(cell, "rpm", resistors[0]["box"] + resistors[3]["box"])
     # Dummy segments are shorted to vss so that LVS drops them.
     for dummy in (resistors[0], resistors[3]):
@@ -230,7 +230,7 @@ def draw_ota(layout):
 
     # Exits to the resistors and the output risers
     exits = {"outp": 60800, "czp": 61600, "czn": 62400, "outn": 63200}
-    ends = {"outp": 73800, "czp": 71500, "czn": 71500, "outn": 74600}
+    ends = {"outp": 74300, "czp": 72500, "czn": 72500, "outn": 75000}
     for net, x in exits.items():
         via_stack(cell, x, levels[net], "met1", "met2")
         vertical(cell, "met1", x, ends[net], levels[net], 400, square=True)
