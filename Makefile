@@ -12,9 +12,10 @@ cosim:
 # LAYOUT
 # Each drawn cell is built from its script and never committed.
 PYTHON_EXE ?= python3
-CELLS := vga_core
+CELLS := vga_core sa_comp vcm_ref
 gds: $(CELLS:%=build/gds/%.gds)
 
+.PRECIOUS: build/gds/%.gds
 build/gds/%.gds: layout/%.py layout/devices.py
 	$(PYTHON_EXE) layout/$*.py
 

@@ -11,7 +11,9 @@ ven en 0 pwl(0 0 100n 0 100.2n {vdd} 1.5u {vdd} 1.5002u 0)
 
 * DEVICE UNDER TEST
 xdut en vcm vdd 0 vcm_ref
-cgate vcm 0 50f ; estimate, CMFB pair gates
+* The CMFB reference gates (XMc2, W=80 L=0.5) read 150 fF in saturation at tt, and the core's
+* vcm wiring adds 18 fF in its extraction.
+cgate vcm 0 170f ; CMFB reference gates and core wiring
 
 * NORMALIZED PROBES
 ben en_norm 0 v=v(en)/v(vdd)

@@ -1,9 +1,9 @@
 .subckt sa_comp inp inn clk cmp vdd vss
 
 * INPUT STAGE
-xtail tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; tail switch, off while clk is low
-xinp foot_n inp tail vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; 16 um2 for 1.2 mV pair sigma
-xinn foot_p inn tail vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; 16 um2 for 1.2 mV pair sigma
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; tail switch, off while clk is low
+xinp foot_n inp tail vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 ; 16 um2 for 1.2 mV pair sigma
+xinn foot_p inn tail vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 ; 16 um2 for 1.2 mV pair sigma
 
 * REGENERATIVE LATCH
 xlatn_n lat_n lat_p foot_n vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for low offset behind the pair

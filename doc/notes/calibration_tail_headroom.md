@@ -8,8 +8,8 @@ crossings ran from -5.3 mV (fs_cold) to +3.6 mV (ff_low_hot), so its centre sat 
 the fs end took the tail under 0.2 V.
 
 We re-centred the CM error instead of moving the pair. The lower four segments of the vcm_ref
-divider are 0.6% longer (L=29.175 against 29), so vcm sits about 2.5 mV above VDD/2: +2.71 mV
-at tt, +1.98 at ss_cold and +2.36 at ff_hot (`signoff run signoff/vcm_ref.toml`, extracted
+divider are 0.6% longer (L=29.175 against 29), so vcm sits about 2.5 mV above VDD/2: +2.36 mV
+at tt, +1.98 at ss_cold and +2.71 at ff_hot (`signoff run signoff/vcm_ref.toml`, extracted
 cell). At fs_cold the same headroom run now gives a CM error of -2.63 mV and 0.2018 V on the
 main tail (`signoff sim signoff/crossings.toml headroom --corner fs_cold`, extracted core and
 vcm_ref, 2026-12-25). The price is 2.5 mV of vcm_ref's own +-5 mV budget and a CM error at the
