@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -17,6 +18,7 @@ OFFSET_SEEDS = range(101, 113)
 COMPARATOR_SEEDS = range(201, 209)
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 TIMEOUT_S = 1800
+WORKERS = 4  # block runs side by side, one ngspice thread each
 
 
 class BenchError(RuntimeError):
@@ -133,39 +135,56 @@ def block(name):
     return os.path.join(BLOCKS, f"{name}.sp")
 
 
-def parameters_from_blocks():
+def block_runs():
+    """Every block run of the model, keyed by name: the deck and its mismatch seed."""
+    runs = {name: (block(name), None) for name in
+            ("feedback", "open_loop", "output_impedance", "dc_transfer", "stage1", "offset",
+             "comparator_noise")}
+    runs["trim"] = (os.path.join(ROOT, "benches", "trim.sp"), None)
+    runs["noise"] = (os.path.join(ROOT, "benches", "noise.sp"), None)
+    runs["sfdr"] = (os.path.join(ROOT, "benches", "sfdr.sp"), None)
+    for seed in OFFSET_SEEDS:
+        runs[f"offset_seed_{seed}"] = (block("offset"), seed)
+    for seed in COMPARATOR_SEEDS:
+        runs[f"comparator_offset_seed_{seed}"] = (block("comparator_offset"), seed)
+    return runs
+
+
+def simulate_all():
+    """The block runs side by side, one ngspice thread each; returns (printed, folder) by name."""
+    runs = block_runs()
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {name: pool.submit(simulate, name.split("_seed_")[0], deck, seed=seed)
+                for name, (deck, seed) in runs.items()}
+        return {name: job.result() for name, job in jobs.items()}
+
+
+def parameters_from_blocks(results):
     parameters = {}
 
-    printed, folder = simulate("feedback", block("feedback"))
+    printed, folder = results["feedback"]
     parameters["ratio"] = [need(printed, f"ratio_{index}", "feedback") for index in range(4)]
 
-    _, folder = simulate("open_loop", block("open_loop"))
-    parameters["open_loop"] = ac_table(folder, "open_loop_out.txt")
+    parameters["open_loop"] = ac_table(results["open_loop"][1], "open_loop_out.txt")
+    parameters["output_impedance"] = ac_table(results["output_impedance"][1],
+                                              "output_impedance_out.txt")
 
-    _, folder = simulate("output_impedance", block("output_impedance"))
-    parameters["output_impedance"] = ac_table(folder, "output_impedance_out.txt")
-
-    _, folder = simulate("dc_transfer", block("dc_transfer"))
-    data = table(folder, "dc_transfer_out.txt", ("vin", "vout", "vota"))
+    data = table(results["dc_transfer"][1], "dc_transfer_out.txt", ("vin", "vout", "vota"))
     parameters["dc_transfer"] = {key: data[key] for key in ("vin", "vout", "vota")}
 
-    _, folder = simulate("stage1", block("stage1"))
-    data = table(folder, "stage1_out.txt", ("current",))
+    data = table(results["stage1"][1], "stage1_out.txt", ("current",))
     parameters["stage1"] = {"vin": data["scale"], "current": data["current"]}
 
-    _, folder = simulate("trim", os.path.join(ROOT, "benches", "trim.sp"))
-    parameters["trim_pin_mv"] = table(folder, "trim_out.txt", ("pin_mv",))["pin_mv"]
+    parameters["trim_pin_mv"] = table(results["trim"][1], "trim_out.txt", ("pin_mv",))["pin_mv"]
+    parameters["noise_in_nv"] = need(results["noise"][0], "vn_in_nv", "noise")
 
-    printed, _ = simulate("noise", os.path.join(ROOT, "benches", "noise.sp"))
-    parameters["noise_in_nv"] = need(printed, "vn_in_nv", "noise")
-
-    printed, _ = simulate("offset", block("offset"))
+    printed = results["offset"][0]
     parameters["out_cal_mv"] = need(printed, "out_cal_mv", "offset")
     parameters["out_normal_mv"] = need(printed, "out_normal_mv", "offset")
     gain = model.noise_gain(parameters, 3)
     cal, mode = [], []
     for seed in OFFSET_SEEDS:
-        printed, _ = simulate("offset", block("offset"), seed=seed)
+        printed = results[f"offset_seed_{seed}"][0]
         sample_cal = need(printed, "out_cal_mv", "offset") - parameters["out_cal_mv"]
         sample_normal = need(printed, "out_normal_mv", "offset") - parameters["out_normal_mv"]
         cal.append(sample_cal / gain)
@@ -176,7 +195,7 @@ def parameters_from_blocks():
 
     offsets, decisions = [], []
     for seed in COMPARATOR_SEEDS:
-        printed, _ = simulate("comparator_offset", block("comparator_offset"), seed=seed)
+        printed = results[f"comparator_offset_seed_{seed}"][0]
         offsets.append(need(printed, "offset_mv", "comparator_offset"))
         decisions.append(need(printed, "decide_ns", "comparator_offset"))
     parameters["comparator_offset_samples_mv"] = offsets
@@ -185,7 +204,7 @@ def parameters_from_blocks():
 
     # The pair integrates for about one decision time, so its noise bandwidth is taken as
     # 1 / (2 t_decide). ngspice has no periodic noise analysis, so this is an estimate.
-    printed, _ = simulate("comparator_noise", block("comparator_noise"))
+    printed = results["comparator_noise"][0]
     density = need(printed, "noise_in_nv", "comparator_noise") * 1e-9
     decide = float(np.median(decisions)) * 1e-9
     parameters["comparator_decide_ns"] = decide * 1e9
@@ -193,9 +212,8 @@ def parameters_from_blocks():
     return parameters
 
 
-def transistor_sfdr():
-    """The sfdr bench's deck at this corner, and its spectrum at the same tone and record."""
-    _, folder = simulate("sfdr", os.path.join(ROOT, "benches", "sfdr.sp"))
+def transistor_sfdr(folder):
+    """The spectrum of the sfdr bench's deck at this corner, at the model's tone and record."""
     try:
         record = spectrum.load_record(os.path.join(folder, "sfdr_out.txt"))
         return spectrum.analyze(record)["sfdr_dbc"]
@@ -224,13 +242,14 @@ def main():
             return 1
     folder = os.environ["SIGNOFF_DIR"]
     try:
-        parameters = parameters_from_blocks()
+        results = simulate_all()
+        parameters = parameters_from_blocks(results)
         path = os.path.join(folder, "model_parameters.json")
         with open(path, "w", encoding="utf-8") as stream:
             json.dump(parameters, stream, indent=1)
         checked = model.load_parameters(path)
         result = model.figures(checked)
-        measured = transistor_sfdr()
+        measured = transistor_sfdr(results["sfdr"][1])
         write_outputs(checked, folder)
     except (BenchError, model.ModelError, OSError) as error:
         print(f"nosvel.model_bench: {error}", file=sys.stderr)
