@@ -12,7 +12,7 @@ cosim:
 # LAYOUT
 # Each drawn cell is built from its script and never committed.
 PYTHON_EXE ?= python3
-CELLS := vga_core sa_comp vcm_ref
+CELLS := vga_core vga_fb sa_comp vcm_ref
 gds: $(CELLS:%=build/gds/%.gds)
 
 .PRECIOUS: build/gds/%.gds

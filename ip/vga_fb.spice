@@ -42,42 +42,43 @@ XRn8 fn7 fn8 vss sky130_fd_pr__res_high_po w=3 l=21.8
 XCl1p fp1 outp sky130_fd_pr__cap_mim_m3_1 W=24.35 L=24.35 ; 1.2 pF, tap 1
 XCl2p fp2 outp sky130_fd_pr__cap_mim_m3_1 W=19.85 L=19.85 ; 0.8 pF, tap 2
 XCl4p fp4 outp sky130_fd_pr__cap_mim_m3_1 W=14 L=14 ; 0.4 pF, tap 4
-XCl8p fp8 outp sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65 ; 0.5 pF, tap 8
+XCl8p fp8 outp sky130_fd_pr__cap_mim_m3_1 W=14.85 L=14.85 ; 0.45 pF, tap 8
 XCl1n fn1 outn sky130_fd_pr__cap_mim_m3_1 W=24.35 L=24.35
 XCl2n fn2 outn sky130_fd_pr__cap_mim_m3_1 W=19.85 L=19.85
 XCl4n fn4 outn sky130_fd_pr__cap_mim_m3_1 W=14 L=14
-XCl8n fn8 outn sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
+XCl8n fn8 outn sky130_fd_pr__cap_mim_m3_1 W=14.85 L=14.85
 
 * SWITCHES AT THE VIRTUAL GROUND
 * Every gain and input switch is made of units of two fingers (N W=24 L=0.15, P W=12 L=0.35,
 * both LVT). The input switch has eight units and the switch of tap k has 8/k, so
 * R_on,k = k R_on,in and the switches drop out of the gain ratio. A one-finger unit reads
 * 19% high in the models, so no unit has a single finger. The N side carries the switch at
-* VDD/2 and 1.62 V, where the P side is nearly off.
-XSinpn ap cal_b xn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=192 nf=16 ad=55.68 as=55.68 pd=393.28 ps=393.28 ; input switch, 8 units, 61.1 Ohm at ss cold and VDD/2
-XSinpp ap cal_d xn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96 nf=16 ad=27.84 as=27.84 pd=201.28 ps=201.28
-XSinnn an cal_b xp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=192 nf=16 ad=55.68 as=55.68 pd=393.28 ps=393.28
-XSinnp an cal_d xp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96 nf=16 ad=27.84 as=27.84 pd=201.28 ps=201.28
-XScalpn cp cal_d xn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=48 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32 ; calibration switch, 2 units, only in the offset path
-XScalpp cp cal_b xn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
-XScalnn cn cal_d xp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=48 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32
-XScalnp cn cal_b xp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
-XSp1n fp1 g0_d xn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=192 nf=16 ad=55.68 as=55.68 pd=393.28 ps=393.28 ; 0 dB, 8 units
-XSp1p fp1 g0_b xn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96 nf=16 ad=27.84 as=27.84 pd=201.28 ps=201.28
-XSp2n fp2 g6_d xn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=96 nf=8 ad=27.84 as=27.84 pd=196.64 ps=196.64 ; 6 dB, 4 units
-XSp2p fp2 g6_b xn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=48 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
-XSp4n fp4 g12_d xn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=48 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32 ; 12 dB, 2 units
-XSp4p fp4 g12_b xn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
-XSp8n fp8 g18_d xn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16 ; 18 dB, 1 unit
-XSp8p fp8 g18_b xn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
-XSn1n fn1 g0_d xp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=192 nf=16 ad=55.68 as=55.68 pd=393.28 ps=393.28
-XSn1p fn1 g0_b xp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96 nf=16 ad=27.84 as=27.84 pd=201.28 ps=201.28
-XSn2n fn2 g6_d xp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=96 nf=8 ad=27.84 as=27.84 pd=196.64 ps=196.64
-XSn2p fn2 g6_b xp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=48 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
-XSn4n fn4 g12_d xp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=48 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32
-XSn4p fn4 g12_b xp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
-XSn8n fn8 g18_d xp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
-XSn8p fn8 g18_b xp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+* VDD/2 and 1.62 V, where the P side is nearly off. Junction areas are the drawn ones: the
+* virtual ground takes the inner columns of each row, so its side has the smaller area.
+XSinpn ap cal_b xn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=192 nf=16 ad=31.32 as=27.84 pd=221.22 ps=196.64 ; input switch, 8 units, 61.1 Ohm at ss cold and VDD/2
+XSinpp ap cal_d xn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96 nf=16 ad=15.66 as=13.92 pd=113.22 ps=100.64
+XSinnn an cal_b xp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=192 nf=16 ad=31.32 as=27.84 pd=221.22 ps=196.64
+XSinnp an cal_d xp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96 nf=16 ad=15.66 as=13.92 pd=113.22 ps=100.64
+XScalpn cp cal_d xn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=48 nf=4 ad=10.44 as=6.96 pd=73.74 ps=49.16 ; calibration switch, 2 units, only in the offset path
+XScalpp cp cal_b xn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=5.22 as=3.48 pd=37.74 ps=25.16
+XScalnn cn cal_d xp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=48 nf=4 ad=10.44 as=6.96 pd=73.74 ps=49.16
+XScalnp cn cal_b xp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=5.22 as=3.48 pd=37.74 ps=25.16
+XSp1n fp1 g0_d xn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=192 nf=16 ad=31.32 as=27.84 pd=221.22 ps=196.64 ; 0 dB, 8 units
+XSp1p fp1 g0_b xn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96 nf=16 ad=15.66 as=13.92 pd=113.22 ps=100.64
+XSp2n fp2 g6_d xn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=96 nf=8 ad=17.4 as=13.92 pd=122.9 ps=98.32 ; 6 dB, 4 units
+XSp2p fp2 g6_b xn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=48 nf=8 ad=8.7 as=6.96 pd=62.9 ps=50.32
+XSp4n fp4 g12_d xn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=48 nf=4 ad=10.44 as=6.96 pd=73.74 ps=49.16 ; 12 dB, 2 units
+XSp4p fp4 g12_b xn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=5.22 as=3.48 pd=37.74 ps=25.16
+XSp8n fp8 g18_d xn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58 ; 18 dB, 1 unit
+XSp8p fp8 g18_b xn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58
+XSn1n fn1 g0_d xp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=192 nf=16 ad=31.32 as=27.84 pd=221.22 ps=196.64
+XSn1p fn1 g0_b xp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96 nf=16 ad=15.66 as=13.92 pd=113.22 ps=100.64
+XSn2n fn2 g6_d xp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=96 nf=8 ad=17.4 as=13.92 pd=122.9 ps=98.32
+XSn2p fn2 g6_b xp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=48 nf=8 ad=8.7 as=6.96 pd=62.9 ps=50.32
+XSn4n fn4 g12_d xp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=48 nf=4 ad=10.44 as=6.96 pd=73.74 ps=49.16
+XSn4p fn4 g12_b xp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=5.22 as=3.48 pd=37.74 ps=25.16
+XSn8n fn8 g18_d xp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58
+XSn8p fn8 g18_b xp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58
 
 * SWITCH DRIVERS
 * Two inverters a control give the P gate (_b) and the N gate (_d).
@@ -101,8 +102,4 @@ XDg181p g18_b g_sel3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 
 XDg181n g18_b g_sel3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDg182p g18_d g18_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDg182n g18_d g18_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WIRING
-Cw_xp xp vss 40f ; estimated wire load, switch bus at the OTA input
-Cw_xn xn vss 40f ; estimated wire load, switch bus at the OTA input
 .ends vga_fb

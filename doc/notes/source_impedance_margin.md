@@ -49,7 +49,8 @@ Attempts 4 and 5 used the schematic core with MIM capacitors, at ss_cold and ff_
 
 ## Adopted
 
-- The tap capacitors of attempt 4, MIM in vga_fb with their bottom plates on the outputs.
+- The tap capacitors of attempt 4, MIM in vga_fb with their bottom plates on the outputs, with
+  tap 8 trimmed to 0.45 pF once vga_fb was drawn (see below).
 - The nulling resistor at w=2 l=5 in the OTA, redrawn in layout/vga_core.py.
 
 On the extracted core with the schematic vga_fb (`signoff sim signoff/vga.toml stb` and `ac`,
