@@ -1,3 +1,5 @@
+import os
+
 import klayout.db as db
 
 # LAYERS
@@ -492,3 +494,21 @@ def bar_via(cell, bar, x, y, top):
     if y != middle:
         rect(cell, "met1", x - 130, min(y, middle), x + 130, max(y, middle))
     via_stack(cell, x, y, "met1", top)
+
+
+def stretch_columns(cell, row, indices, rail_y):
+    """Runs the met1 of the given source and drain columns of a row on to rail_y."""
+    for i in indices:
+        metal = row["columns"][i]["met1"]
+        rect(cell, "met1", metal.left, min(metal.bottom, rail_y), metal.right,
+             max(metal.top, rail_y))
+
+
+# OUTPUT
+def write_gds(draw):
+    """Draws a cell into a new layout and writes build/gds/CELL.gds, CELL being its top cell."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = draw(layout)
+    os.makedirs("build/gds", exist_ok=True)
+    layout.write(f"build/gds/{top.name}.gds")

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from devices import (block_cell, column, fill, gate_contact, horizontal, mos_row, pin, rect,
-                     tap_strip, vertical, via_stack)
+                     tap_strip, vertical, via_stack, write_gds)
 
 WIDTH = 30400
 HEIGHT = 26000
@@ -320,19 +320,14 @@ def draw_taps(cell, xs):
         horizontal(cell, "li1", x, x + side * 600, LOGIC_BUS, 170)
 
 
-def draw():
-    layout = db.Layout()
-    layout.dbu = 0.001
+def draw_sa_comp(layout):
     cell = block_cell(layout, "sa_comp", WIDTH, HEIGHT)
     draw_input_stage(cell)
     draw_latch(cell)
     xs = draw_logic(cell)
     draw_taps(cell, xs)
-    return layout
+    return cell
 
 
 if __name__ == "__main__":
-    import os
-
-    os.makedirs("build/gds", exist_ok=True)
-    draw().write("build/gds/sa_comp.gds")
+    write_gds(draw_sa_comp)

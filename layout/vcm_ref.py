@@ -1,10 +1,6 @@
-import os
-
-import klayout.db as db
-
 from devices import (RAIL, bar_via, block_cell, column, fill, gate_bar, gate_contact, grow,
-                     horizontal, mim_cap, mos_row, pin, rect, res_high_po, tap_strip, vertical,
-                     via_stack)
+                     horizontal, mim_cap, mos_row, pin, rect, res_high_po, stretch_columns,
+                     tap_strip, vertical, via_stack, write_gds)
 
 WIDTH = 61000
 HEIGHT = 39500
@@ -47,13 +43,6 @@ DRAIN_Y = 33500
 
 def head_x(position):
     return RES_X + position * RES_PITCH + 500
-
-
-def to_rail(cell, row, indices, rail_y):
-    for i in indices:
-        metal = row["columns"][i]["met1"]
-        rect(cell, "met1", metal.left, min(metal.bottom, rail_y), metal.right,
-             max(metal.top, rail_y))
 
 
 def strap(cell, row, indices, y, reach=None):
@@ -123,17 +112,17 @@ def draw_switches(cell):
                      ["vss", "bottom", "vss", "bottom", "vss"], {"en": "top"})
     pull = mos_row(cell, PULL_X, NMOS_Y, "nfet_01v8", 1, 0.15, ["en_b"], ["vss", "vcm"],
                    {"en_b": "top"})
-    to_rail(cell, inverter_n, (0,), RAIL)
-    to_rail(cell, bottom, (0, 2, 4), RAIL)
-    to_rail(cell, pull, (0,), RAIL)
+    stretch_columns(cell, inverter_n, (0,), RAIL)
+    stretch_columns(cell, bottom, (0, 2, 4), RAIL)
+    stretch_columns(cell, pull, (0,), RAIL)
 
     # UPPER ROW
     inverter_p = mos_row(cell, INV_X, PMOS_Y, "pfet_01v8", 2, 0.15, ["en"], ["vdd", "en_b"],
                          {"en": "bottom"})
     top = mos_row(cell, SWITCH_X, PMOS_Y, "pfet_01v8", 6, 0.15, ["en_b"] * 8,
                   ["vdd", "top"] * 4 + ["vdd"], {"en_b": "bottom"})
-    to_rail(cell, inverter_p, (0,), HEIGHT - RAIL)
-    to_rail(cell, top, (0, 2, 4, 6, 8), HEIGHT - RAIL)
+    stretch_columns(cell, inverter_p, (0,), HEIGHT - RAIL)
+    stretch_columns(cell, top, (0, 2, 4, 6, 8), HEIGHT - RAIL)
     rect(cell, "nwell", 1200, 30000, 7300, HEIGHT - 675)
     tap_strip(cell, "n", 1500, HEIGHT - 1145, 7000, HEIGHT - 855)
 
@@ -190,8 +179,4 @@ def draw_vcm_ref(layout):
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw_vcm_ref(layout)
-    os.makedirs("build/gds", exist_ok=True)
-    layout.write("build/gds/vcm_ref.gds")
+    write_gds(draw_vcm_ref)

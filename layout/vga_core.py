@@ -1,8 +1,8 @@
 import klayout.db as db
 
-from devices import (CUTS, RAIL, bar_via, block_cell, column, cut, fill, gate_bar, gate_contact,
-                     grow, guard_ring, horizontal, mim_cap, mos_row, nm, pin, rect, res_high_po,
-                     tap_strip, up, vertical, via_stack)
+from devices import (RAIL, bar_via, block_cell, column, cut, fill, gate_bar, gate_contact, grow,
+                     guard_ring, horizontal, mim_cap, mos_row, pin, rect, res_high_po,
+                     stretch_columns, tap_strip, vertical, via_stack, write_gds)
 
 # OTA
 OTA_WIDTH = 124000
@@ -295,13 +295,6 @@ def track(cell, row, indices, y):
     left = min(pad.left for pad in pads)
     right = max(pad.right for pad in pads)
     return rect(cell, "met2", left, y - 160, right, y + 160)
-
-
-def stretch_columns(cell, row, indices, rail_y):
-    for i in indices:
-        metal = row["columns"][i]["met1"]
-        rect(cell, "met1", metal.left, min(metal.bottom, rail_y), metal.right,
-             max(metal.top, rail_y))
 
 
 def diode_tie(cell, row, index, side):
@@ -889,10 +882,4 @@ def draw_core(layout):
 
 
 if __name__ == "__main__":
-    import os
-
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw_core(layout)
-    os.makedirs("build/gds", exist_ok=True)
-    layout.write("build/gds/vga_core.gds")
+    write_gds(draw_core)

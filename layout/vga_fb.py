@@ -1,9 +1,7 @@
-import os
-
 import klayout.db as db
 
 from devices import (block_cell, column, fill, gate_bar, bar_via, grow, horizontal, mim_cap,
-                     mos_row, pin, rect, res_high_po, tap_strip, vertical, via_stack)
+                     mos_row, pin, rect, res_high_po, tap_strip, vertical, via_stack, write_gds)
 
 WIDTH = 193000
 HEIGHT = 72000
@@ -374,8 +372,4 @@ def draw_vga_fb(layout):
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw_vga_fb(layout)
-    os.makedirs("build/gds", exist_ok=True)
-    layout.write("build/gds/vga_fb.gds")
+    write_gds(draw_vga_fb)
