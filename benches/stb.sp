@@ -93,9 +93,12 @@ foreach rs 1m 2.5k 1meg
   set name = "$names[$index]"
   set worst = 1000
   set valid = 1
+  set step = 0
   alter rsp = $rs
   alter rsn = $rs
   foreach gain $gains
+    let step = $step + 1
+    set step = "$&step"
     alter vg0 dc = 0
     alter vg6 dc = 0
     alter vg12 dc = 0
@@ -126,7 +129,7 @@ foreach rs 1m 2.5k 1meg
       echo "pm_{$name}_{$gain} = $&pm_dm"
       echo "fc_{$name}_{$gain} = $&fc_dm_mhz"
       if $index = 1
-        if $gain = g0
+        if $step = 1
           echo "pm_dm_deg = $&pm_dm"
           echo "fc_dm_mhz = $&fc_dm_mhz"
         end
