@@ -162,7 +162,8 @@ the last column holds it now.
        ``signoff/vga_core.toml``); ``gain_mismatch_*`` rows in 20 samples.
    * - 15
      - ``make switch`` and ``make blocks`` ran plain ngspice without the kit's spinit, so the
-       input switch read 46.8 Ohm instead of 65 Ohm.
+       input switch read 46.8 Ohm instead of 61.1 Ohm (65.0 Ohm as first read off a 50 mV
+       sweep, see row 24).
      - minor
      - Both targets copy the spinit into their run folder.
      - The records in the README.
@@ -188,3 +189,108 @@ the last column holds it now.
      - minor
      - Each comment and note rewritten after the repairs.
      - Reading.
+
+Review of the signed-off design and of the tracking plan
+--------------------------------------------------------
+
+The signed-off design was read and run through ``signoff sim`` on the schematic core, and the
+plan of the tracking mode was worked by hand. Rows 19 to 28 are findings 16 to 25 of that
+review, in order. Rows 19 to 24 belong to the tracking mode, which is not built yet; their runs
+are planned and stand in signoff/pending as ``tracking_mode``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 19
+     - Decisions fall on the 100 ns clock grid, so a tone at 10 MHz p/q is sampled on q phases
+       only and biases a sign-sign loop: at 666.67 kHz it settles 4.5 to 6.2 mV off at the
+       pins, at 1 MHz it walks in a dead zone up to 10 mV.
+     - serious
+     - Tracking runs only in the receiver's idle slots, while track is high, and the code is
+       held under a burst.
+     - Planned: logic bench case with track low and no update; track bench.
+   * - 20
+     - With track high and en dropped for a sleep, every decision has one sign and the code
+       reaches a rail in 1.6 ms, 18 mV at the pins when en returns.
+     - serious
+     - The synchronised en gates tracking: cmp_clk stops and the counter and code hold while
+       en is low, and decisions resume 12 clocks after en and 18 dB are back.
+     - Planned: logic bench case with en low for 5 ms and track high, code unchanged.
+   * - 21
+     - With no signal the decisions next to the zero crossing are nearly all one sign, so
+       the code toggles every T decisions and the held residual is anywhere within one step,
+       2.36 mV at 0 dB with the comparator term.
+     - medium
+     - The half-step cell becomes the tracked code's LSB, so the toggle is half a step.
+     - Planned: track bench, residual at 18 and 0 dB after track falls.
+   * - 22
+     - A 4.5 mV code step inside a 1024-point ADC record at 1 Vppd puts a spur near
+       -45 dBc at the first bins, and 11% of records would see one.
+     - medium
+     - No code change under a burst (row 19).
+     - Planned: logic bench case with track low over a long record, no cmp_clk, code held.
+   * - 23
+     - A 45 us tracking bench and a 61 us tracking SFDR bench at three corners would add
+       about 36 minutes of CI on eight cores.
+     - medium
+     - One short tracking bench with T = 2 and a 1.5 mV step, under 30 us of transient, and
+       no tracking SFDR bench.
+     - Planned: CI wall time in the README.
+   * - 24
+     - The DAC acts through the noise gain G + 1 and a mixer offset m through G, so a code
+       that nulls 18 dB leaves m (G - 8) / (9 G) at the pins, -7/9 m at 0 dB.
+     - medium
+     - Tracking forces 18 dB, and the datasheet will give the residual at each gain for a
+       given mixer offset.
+     - Planned: model run with a mixer offset at every gain.
+   * - 25
+     - The stb deck drove the pins from ideal sources. Behind a mixer's source resistance
+       the feedback factor rises toward 1, and with the mixer off it is 1 at every gain,
+       while the string and the OTA's input capacitance form a pole near the crossover. On
+       the extracted core at ff_hot, 18 dB fell from 77.2 degrees (0 Ohm) to 55.9 (2.5 kOhm)
+       and 9.1 (open); 0 dB with an open input had 29.4 degrees.
+     - serious
+     - A MIM capacitor from each output to each tap of the string (1.0, 0.8, 0.4 and 0.45 pF
+       to taps 1, 2, 4 and 8) and the nulling resistor at l = 5 um. Five attempts are in
+       doc/notes/source_impedance_margin.md. The datasheet states the source range, 0 Ohm
+       to an open input.
+     - ``stb`` steps all four gains at 0 Ohm, 2.5 kOhm and 1 MOhm a side at every corner,
+       with every cell extracted: worst 68.3 degrees at 2.5 kOhm and 57.1 with an open
+       input, both at ff_hot and 0 dB (rows ``phase_margin_dm_2k5`` and
+       ``phase_margin_dm_open``), and 57.5 at the sf crossing (``make crossings``). ``ac``:
+       4.30 MHz at 18 dB, ss_cold (row ``bandwidth_18db``).
+   * - 26
+     - The input CM range was unstated. At ss, 1.62 V, -40 C the input switch is 61.1 Ohm at
+       0.81 V (its comment said 57) and 192 Ohm at 0.90 V, and with the mixer's CM 90 mV
+       high SFDR at 18 dB fell from 85.3 to 70.8 dBc.
+     - medium
+     - The datasheet states VDD/2 +- 50 mV. The switch comment gives 61.1 Ohm. ``make switch``
+       read 65.0 Ohm before, because it interpolated over a 50 mV sweep step; it now steps
+       10 mV.
+     - ``sfdr`` with the mixer's CM at VDD/2 - 50 mV and + 50 mV at every corner: 93.1 dBc
+       at the low edge and 76.5 dBc at the high edge, both at ss_cold (rows
+       ``sfdr_18db_cm_low`` and ``sfdr_18db_cm_high``). ``make switch``: 28.8 Ohm at 0.76 V
+       and 137.9 Ohm at 0.86 V.
+   * - 27
+     - The circuit fault held by the model, the short MSB of the trim DAC, reaches
+       ``model_trim_dnl_low`` through the trim bench's levels unchanged, so no model equation
+       is exercised.
+     - minor
+     - A circuit fault whose model figure comes through the model's equations, with the
+       tracking model.
+     - Planned with the tracking model; in signoff/pending as ``model_equation_fault``.
+   * - 28
+     - The main tail in calibration mode had 0.1995 V at fs, 1.62 V, -40 C on the extracted
+       core, against the project's 0.2 V.
+     - minor
+     - vcm sits 2.5 mV above VDD/2 (the divider's lower half 0.6% long), which centres the
+       output CM error over the corners and crossings (doc/notes/calibration_tail_headroom.md).
+     - ``make crossings``: 0.2018 V at fs, 1.62 V, -40 C, and the output CM error within -2.6 to
+       +6.1 mV over the crossings.
+

@@ -19,7 +19,7 @@ CAL_SAMPLES = 20
 RESIDUAL_LIMITS_MV = (1.0, 2.0)
 DNL_LIMIT_LSB = 0.5
 
-EXTRACTED = "extracted core (vga_core from layout, other cells schematic)"
+EXTRACTED = "extracted cells (vga_core, vga_fb, vcm_ref and sa_comp from layout)"
 CORNER_STYLES = {"tt": ("-", 1.4), "ss_cold": ("--", 0.8), "ff_hot": (":", 1.0)}
 TRIM_COLOURS = {"tt": "C0", "ss_cold": "C3", "ff_hot": "C2"}
 FOOTER_GREY = "0.45"
@@ -201,7 +201,7 @@ def gain_response(runs):
     ax.set_xlim(1e4, 1e8)
     ax.set_xlabel("Frequency (Hz)")
     ax.set_ylabel("Gain (dB)")
-    ax.set_title("Gain from the pins to the output, extracted core", fontsize=10)
+    ax.set_title("Gain from the pins to the output, extracted cells", fontsize=10)
     ax.grid(True, which="major", color="0.85")
     ax.grid(True, which="minor", color="0.93", linewidth=0.5)
     ax.legend(fontsize=7, loc="lower left", ncol=2)
@@ -232,7 +232,7 @@ def spectrum_18db(runs):
     ax = fig.add_axes([0.11, 0.2, 0.85, 0.7])
     frequency, level = power_dbc(transistor, spectrum.M)
     ax.plot(frequency / 1e6, level, color="C0", linewidth=0.8,
-            label=f"extracted core, SFDR {transistor_figures['sfdr_dbc']:.1f} dB")
+            label=f"extracted cells, SFDR {transistor_figures['sfdr_dbc']:.1f} dB")
 
     # The model record holds only the tone and its third harmonic, and every other bin sits
     # at the rounding floor, so the model is drawn as markers on the bins above the axis.
@@ -288,7 +288,7 @@ def residual_histogram(runs):
                                  f"within \u00b1{outer:g} mV")
     rug = -0.06 * counts.max()
     ax.plot(measured, np.full(len(measured), rug), "|", markersize=12, markeredgewidth=1.2,
-            color="C3", label=f"extracted core, {len(measured)} mismatch samples, "
+            color="C3", label=f"extracted cells, {len(measured)} mismatch samples, "
                               f"{within(measured, inner):.0f} % within \u00b1{inner:g} mV")
     for limit, style in ((inner, ":"), (outer, "--")):
         for sign in (-1, 1):
@@ -337,7 +337,7 @@ def trim_transfer(runs):
 
     transfer.set_xlim(-1, model.TRIM_CODES)
     transfer.set_ylabel("Offset at the pins (mV)")
-    transfer.set_title("Trim DAC transfer at 18 dB, extracted core", fontsize=10)
+    transfer.set_title("Trim DAC transfer at 18 dB, extracted cells", fontsize=10)
     transfer.grid(True, color="0.88")
     transfer.legend(fontsize=7, loc="upper left")
     plt.setp(transfer.get_xticklabels(), visible=False)

@@ -6,11 +6,10 @@ SKY130 1.8 V devices. It gives 0, 6, 12 or 18 dB into 2 pF per output, from 1.62
 output, and a 6-bit successive-approximation search in SystemVerilog sets a current DAC in the
 first stage of the OTA. In simulation the logic runs inside ngspice through d_cosim and Verilator.
 
-The core (OTA, CMFB, trim DAC and bias) is drawn by layout/vga_core.py, and every bench runs on
-its extracted netlist. The feedback network, vcm_ref and the comparator are not drawn yet and
-run as schematic transistors. A Python model (nosvel/model.py) takes its parameters from block
-runs made at the same corner, gives 4096-point spectra and a 1000-sample calibration yield, and
-is held to the transistors on SFDR. vga_cal goes through the stock OpenROAD flow. The datasheet
+All four analog cells are drawn, each by its own short klayout.db script in layout/ (vga_core,
+vga_fb, vcm_ref, sa_comp), and every bench runs on their extracted netlists. A Python model
+(nosvel/model.py) takes its parameters from block runs made at the same corner, gives 4096-point
+spectra and a 1000-sample calibration yield, and is held to the transistors on SFDR. vga_cal goes through the stock OpenROAD flow. The datasheet
 is doc/datasheet.md.
 
 ## Block diagram
@@ -31,12 +30,15 @@ is doc/datasheet.md.
 
 Every gain switch sits at the OTA's virtual ground, so none carries the signal swing. During
 calibration the input resistors are opened at the OTA inputs and a matched resistor from a
-floating midpoint keeps the noise gain at 9, as at 18 dB.
+floating midpoint keeps the noise gain at 9, as at 18 dB. A MIM capacitor from each output to
+each tap of its string (1.0, 0.8, 0.4 and 0.45 pF to taps 1, 2, 4 and 8) leads the feedback
+above the crossover, so the loop holds its margin from an ideal source to a mixer that is off
+(doc/notes/source_impedance_margin.md).
 
 | cell | file | contents |
 |---|---|---|
 | vga_core | ip/ota.spice, ip/cmfb.spice, ip/trim_dac.spice, ip/bias.spice, ip/vga_core.spice | two-stage Miller OTA with a cascoded first stage, CMFB amplifier with its start-up device, 6-bit trim DAC, bias |
-| vga_fb | ip/vga_fb.spice | input, calibration and feedback res_high_po units, LVT switches, drivers |
+| vga_fb | ip/vga_fb.spice | input, calibration and feedback res_high_po units, LVT switches, drivers, lead capacitors |
 | vcm_ref | ip/vcm_ref.spice | VDD/2 divider with MIM filter |
 | sa_comp | ip/sa_comp.spice | StrongARM comparator and SR latch |
 | vga | ip/vga.spice | top level of the four cells |
@@ -46,7 +48,7 @@ floating midpoint keeps the noise gain at 9, as at 18 dB.
 
 | port | dir | function |
 |---|---|---|
-| vinp, vinn | in | differential input, common mode VDD/2, 2.5 kOhm per side |
+| vinp, vinn | in | differential input, common mode VDD/2 +- 50 mV, 2.5 kOhm per side; stable from 0 Ohm to an open input |
 | voutp, voutn | out | differential output, 2 pF per side, common mode VDD/2 |
 | vdd, vss | supply | 1.62 to 1.98 V |
 | ibias | in | 10 uA reference current |
@@ -62,61 +64,76 @@ at six clocks a bit, holds the code after done, stops cmp_clk and then lets g_se
 
 ## Results
 
-Run: `signoff run signoff/vga.toml` inside `.ci/run` on a fresh clone, 2026-12-25, with vga_core
-from its extracted layout (Magic, capacitance only) and vga_fb, vcm_ref and sa_comp from their
-schematics. signoff labels such a mixed run "met on the schematic", since three cells have no
-layout. Verdict: SIGNOFF PASS (39 of 39 spec items, 3 of 3 faults). Worst value over the corners tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), unless the
-row names fewer. In the source column, "extracted core" means the figure comes from that mixed
-netlist.
+Run: `.ci/run` on a fresh clone with an empty HOME, 2026-12-25, every configuration in signoff/
+SIGNOFF PASS in 1534 s. In signoff/vga.toml all four cells (vga_core, vga_fb, vcm_ref and
+sa_comp) run from their layouts, extracted by Magic with capacitance only: 43 of 43 spec items
+and 3 of 3 faults. Worst value over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), unless the row names fewer. In the
+source column, "extracted" means the figure comes from the netlist of the four extracted cells.
+signoff prints "met on the schematic" for the rows of the cal and startup benches, because
+those benches pass the logic's outputs through the kit's sky130_fd_sc_hd buffers, which it
+counts as cells without a layout. The VGA's own cells are extracted in those runs too.
 
 | row | figure | limit | worst (where) | status | source |
 |---|---|---|---|---|---|
-| residual_offset_yield | share of 20 mismatch samples within +-2 mV, 1.62 V, -40 C | >= 0.95 | 1.0 (all corners) | met | extracted core |
-| residual_offset_yield_1mv | same within +-1 mV (stretch) | >= 0.95 | 1.0 (all corners) | met | extracted core |
-| cal_typical | residual input offset after calibration, tt | -2 to 2 mV | -0.228 mV | met | extracted core |
-| cal_corners | same, every corner | -2 to 2 mV | -0.261 mV (ff_hot) | met | extracted core |
-| cal_clocks | clocks from reset release to done | <= 64 | 52 | met | extracted core |
-| power | supply power after calibration, 18 dB, tt | <= 3 mW | 2.13 mW | met | extracted core |
-| gain_0db | gain error at 100 kHz | +-0.3 dB | -0.012 dB (ff_hot) | met | extracted core |
-| gain_6db | gain error at 100 kHz | +-0.3 dB | 0.016 dB (ss_cold) | met | extracted core |
-| gain_12db | gain error at 100 kHz | +-0.3 dB | 0.037 dB (ss_cold) | met | extracted core |
-| gain_18db | gain error at 100 kHz | +-0.3 dB | 0.056 dB (ss_cold) | met | extracted core |
-| bandwidth_18db | -3 dB bandwidth at 18 dB | >= 4 MHz | 8.06 MHz (ss_cold) | met | extracted core |
-| sfdr_18db | SFDR, 1.0 Vppd at 332 kHz, N = 1024 | >= 60 dBc | 85.3 dBc (ss_cold) | met | extracted core |
-| noise_18db | input noise at 1 MHz, 18 dB, .noise (stretch) | <= 14 nV/rtHz | 11.6 (ff_hot) | met | extracted core |
-| phase_margin_dm | differential loop at 0 dB, broken at the core's ports | >= 55 deg | 59.8 deg (ff_hot) | met | extracted core |
-| phase_margin_cm | CMFB loop, broken inside the core | >= 55 deg | 68.0 deg (ff_hot) | met | schematic cells of the core |
-| cm_settling | output CM within 5 mV, from enable | <= 1 us | 0.56 us (ss_cold) | met | extracted core |
-| model_sfdr_agreement | model SFDR less transistor SFDR, same tone and record | +-3 dB | -2.80 dB (ff_hot) | met | model against extracted core |
+| residual_offset_yield | share of 20 mismatch samples within +-2 mV, 1.62 V, -40 C | >= 0.95 | 1.0 (all corners) | met | extracted, kit buffers from schematic |
+| residual_offset_yield_1mv | same within +-1 mV (stretch) | >= 0.95 | 1.0 (all corners) | met | extracted, kit buffers from schematic |
+| cal_typical | residual input offset after calibration, tt | -2 to 2 mV | -0.228 mV | met | extracted, kit buffers from schematic |
+| cal_corners | same, every corner | -2 to 2 mV | -0.261 mV (ff_hot) | met | extracted, kit buffers from schematic |
+| cal_clocks | clocks from reset release to done | <= 64 | 52 | met | extracted, kit buffers from schematic |
+| power | supply power after calibration, 18 dB, tt | <= 3 mW | 2.13 mW | met | extracted, kit buffers from schematic |
+| gain_0db | gain error at 100 kHz | +-0.3 dB | -0.012 dB (ff_hot) | met | extracted |
+| gain_6db | gain error at 100 kHz | +-0.3 dB | 0.015 dB (ss_cold) | met | extracted |
+| gain_12db | gain error at 100 kHz | +-0.3 dB | 0.035 dB (ss_cold) | met | extracted |
+| gain_18db | gain error at 100 kHz | +-0.3 dB | 0.053 dB (ss_cold) | met | extracted |
+| bandwidth_18db | -3 dB bandwidth at 18 dB | >= 4 MHz | 4.30 MHz (ss_cold) | met | extracted |
+| sfdr_18db | SFDR, 1.0 Vppd at 332 kHz, N = 1024 | >= 60 dBc | 84.6 dBc (ss_cold) | met | extracted |
+| noise_18db | input noise at 1 MHz, 18 dB, .noise (stretch) | <= 14 nV/rtHz | 11.6 (ff_hot) | met | extracted |
+| phase_margin_dm | differential loop at 0 dB, 0 Ohm source, broken at the core's ports | >= 55 deg | 79.3 deg (ff_hot) | met | extracted |
+| phase_margin_cm | CMFB loop, broken inside the core | >= 55 deg | 68.9 deg (ff_hot) | met | schematic cells of the core, extracted vga_fb and vcm_ref |
+| cm_settling | output CM within 5 mV, from enable | <= 1 us | 0.568 us (ss_cold) | met | extracted, kit buffers from schematic |
+| model_sfdr_agreement | model SFDR less transistor SFDR, same tone and record | +-3 dB | -2.70 dB (ff_hot) | met | model against extracted |
 | logic_bench | failures of the logic bench | 0 | 0 | met | RTL, Icarus |
 | logic_reset | unknown outputs after reset | 0 | 0 | met | RTL, Icarus |
 | flow_setup_slack | routed logic, slow and fast, 5% derate | >= 0 ns | 77.571 ns (slow) | met | routed vga_cal, OpenROAD |
 | flow_hold_slack | same, hold | >= 0 ns | 0.155 ns (fast) | met | routed vga_cal, OpenROAD |
 | flow_violations | routing DRC and antenna | 0 | 0 | met | routed vga_cal, OpenROAD |
 
-Project rows (signoff/vga.toml and signoff/vga_core.toml):
+Project rows, same run (signoff/vga.toml unless named):
 
 | row | figure | limit | worst (where) | status | source |
 |---|---|---|---|---|---|
-| startup_recovery | 0 dB VGA from 0 V outputs recovers | >= 1 | 1 (all corners) | met | extracted core |
-| trim_dnl_low, trim_dnl_high | DAC step against the mean step, every code | +-0.5 LSB | -0.046 LSB (ss_cold) | met | extracted core |
-| trim_span_low, trim_span_high | code 0 and code 63 against the DAC's zero, at the pins | beyond +-12 mV | -14.43, +14.43 mV (ss_cold) | met | extracted core |
-| trim_step_typical | mean step at the pins, tt | 0.45 to 0.55 mV | 0.530 mV | met | extracted core |
-| trim_span_*_typical | span at tt | beyond +-15 mV | -16.71, +16.71 mV | met | extracted core |
-| tail_headroom | V_DS of the main tail | >= 0.2 V | 0.211 V (ss_cold) | met | extracted core |
-| cmfb_tail_headroom | V_DS of the CMFB tail | >= 0.2 V | 0.221 V (ss_cold) | met | extracted core |
-| cmfb_pair_headroom | V_DS of the CMFB input devices | >= 0.2 V | 0.590 V (ss_cold) | met | extracted core |
-| output_cm_error | output CM less VDD/2 | +-10 mV | -2.74 mV (ss_cold) | met | extracted core |
-| gain_mismatch_0db .. _18db | gain error in 20 mismatch samples, tt | +-0.3 dB | 0.085 dB (18 dB, sample 1) | met | extracted core |
+| phase_margin_dm_2k5 | differential loop, 2.5 kOhm source a side, worst of the four gains | >= 55 deg | 68.3 deg (ff_hot, 0 dB) | met | extracted |
+| phase_margin_dm_open | differential loop, 1 MOhm source a side (mixer off), worst of the four gains | >= 55 deg | 57.1 deg (ff_hot, 0 dB) | met | extracted |
+| sfdr_18db_cm_low | SFDR at 18 dB, mixer CM at VDD/2 - 50 mV | >= 60 dBc | 93.1 dBc (ss_cold) | met | extracted |
+| sfdr_18db_cm_high | SFDR at 18 dB, mixer CM at VDD/2 + 50 mV | >= 60 dBc | 76.5 dBc (ss_cold) | met | extracted |
+| startup_recovery | 0 dB VGA from 0 V outputs recovers | >= 1 | 1 (all corners) | met | extracted, kit buffers from schematic |
+| trim_dnl_low, trim_dnl_high | DAC step against the mean step, every code | +-0.5 LSB | -0.046 LSB (ss_cold) | met | extracted |
+| trim_span_low, trim_span_high | code 0 and code 63 against the DAC's zero, at the pins | beyond +-12 mV | -14.42, +14.43 mV (ss_cold) | met | extracted |
+| trim_step_typical | mean step at the pins, tt | 0.45 to 0.55 mV | 0.530 mV | met | extracted |
+| trim_span_*_typical | span at tt | beyond +-15 mV | -16.70, +16.71 mV | met | extracted |
+| tail_headroom | V_DS of the main tail | >= 0.2 V | 0.213 V (ss_cold) | met | extracted |
+| cmfb_tail_headroom | V_DS of the CMFB tail | >= 0.2 V | 0.224 V (ss_cold) | met | extracted |
+| cmfb_pair_headroom | V_DS of the CMFB input devices | >= 0.2 V | 0.588 V (ss_cold) | met | extracted |
+| output_cm_error | output CM less VDD/2 | +-10 mV | +4.91 mV (ff_hot) | met | extracted |
+| gain_mismatch_0db .. _18db | gain error in 20 mismatch samples, tt | +-0.3 dB | 0.106 dB (18 dB, sample 18) | met | extracted |
 | model_offset_yield | model: share of 1000 samples within +-2 mV, 1.62 V, -40 C | >= 0.95 | 1.0 (all corners) | met | model |
-| model_offset_yield_1mv | same within +-1 mV (stretch) | >= 0.95 | 0.962 (ss_cold) | met | model |
-| model_trim_dnl_low, _high | DAC step against the mean step, as the model reads it | +-0.5 LSB | -0.046 LSB (ss_cold) | met | model, levels from the extracted core |
+| model_offset_yield_1mv | same within +-1 mV (stretch) | >= 0.95 | 0.968 (tt) | met | model |
+| model_trim_dnl_low, _high | DAC step against the mean step, as the model reads it | +-0.5 LSB | -0.046 LSB (ss_cold) | met | model, levels from the extracted cells |
 | open_loop_gain (vga_core.toml) | open-loop DC gain with the 0 dB load | >= 60 dB | 63.2 dB (ff_hot) | met | extracted core alone |
+| fb_ratio_error_18db (vga_fb.toml) | feedback path at the 18 dB tap over the input path, switches included, less 8 | +-0.5 % | +0.090 % (ff_hot) | met | extracted vga_fb alone, with wire resistance |
+| comparator_decide_ns (sa_comp.toml) | cmp_clk rising to a valid cmp, 1 mV at the output CM | <= 20 ns | 5.27 ns (ss_cold) | met | extracted sa_comp alone |
+| vcm_error_mv (vcm_ref.toml) | vcm less VDD/2 | +-5 mV | +2.71 mV (ff_hot) | met | extracted vcm_ref alone |
 
-The four headroom rows come from `signoff sim signoff/vga.toml headroom` at each corner on the
-extracted core, after the bench was changed to place the core's cells one by one (see below);
-the rest come from the whole run.
+The stb bench steps all four gains at 0 Ohm, 2.5 kOhm and 1 MOhm a side. In the same run the
+worst gain was 0 dB at every corner and source; 18 dB with an open input is shown beside it
+(phase margins in degrees):
+
+| corner | 0 Ohm | 2.5 kOhm | open | 18 dB open | CM step overshoot, 0 Ohm / open | CM step settling to 1%, 0 Ohm / open |
+|---|---|---|---|---|---|---|
+| tt | 89.9 | 80.4 | 70.4 | 74.0 | 4.2 / 6.7 % | 141 / 139 ns |
+| ss_cold | 80.5 | 70.9 | 62.1 | 92.7 | 2.8 / 3.9 % | 149 / 149 ns |
+| ff_hot | 79.3 | 68.3 | 57.1 | 59.0 | 6.1 / 10.4 % | 137 / 195 ns |
 
 The trim bench (benches/trim.sp) steps the code through all 64 values at 18 dB and refers
 each step to the pins. The headroom bench reads node voltages only, at 18 dB and in calibration
@@ -126,10 +143,10 @@ the schematic and on the extracted core alike. ol_gain drives
 the core alone with one feedback unit and 2 pF a side.
 
 The differential loop is broken at the core's input ports and the CM step is applied at its
-outputs, so phase_margin_dm and the CM step response run on the extracted core. On it the step
-overshoots by 3.5 to 7.1 % and settles in 143 to 181 ns. The CM loop is broken at the OTA outputs
-inside the core, which a flat extracted netlist does not expose, so phase_margin_cm always comes
-from a copy of the core built from its schematic cells in the same deck.
+outputs, so phase_margin_dm, the two source-resistance rows and the CM step response run on the
+extracted cells. The CM loop is broken at the OTA outputs inside the core, which a flat
+extracted netlist does not expose, so phase_margin_cm always comes from a copy of the core built
+from its schematic cells in the same deck.
 
 Mismatch runs draw every device of the circuit, the comparator included: the kit's mismatch
 switch covers every device, so each of the 20 samples has its own comparator offset.
@@ -144,7 +161,7 @@ Four planted faults are caught, each a patch that signoff applies to a copy:
 
 | patch | slip | caught by |
 |---|---|---|
-| tests/faults/comparator_inputs_swapped.patch | the comparator's input gates swapped | cal_typical (signoff/vga.toml) |
+| tests/faults/comparator_inputs_swapped.patch | the comparator's input gates swapped, in sa_comp's layout labels and schematic alike (LVS passes) | cal_typical: +30.2 mV (signoff/vga.toml) |
 | tests/faults/trim_msb_short.patch | one unit pair of the DAC plan typed as bit 4 instead of bit 5, schematic to match (MSB 30 units, bit 4 18) | model_trim_dnl_low: -3.98 to -4.01 LSB (signoff/vga.toml) |
 | tests/faults/cmp_read_early.patch | vga_cal reads cmp on the edge that raises cmp_clk | logic_bench: 420 failures (signoff/vga.toml) |
 | tests/faults/pair_gates_crossed.patch | the gates of one A and one B part of the input pair crossed in the layout script | lvs (signoff/vga_core.toml) |
@@ -176,24 +193,25 @@ and 1.0 Vppd, since ngspice's devices are silent in transient. The 4096-point sp
 worst residual over the four gains. It leaves out the DAC's own mismatch and comparator
 metastability.
 
-Model bench, same run as the results table (extracted core, the model's figures):
+Model bench, same run as the results table (extracted cells, the model's figures):
 
 | figure | tt | ss_cold | ff_hot | tt, 1.62 V, -40 C | ff_hot, 1.62 V, -40 C |
 |---|---|---|---|---|---|
-| SFDR, model (dBc) | 95.17 | 85.51 | 94.46 | 92.46 | 93.55 |
-| SFDR, transistors (dBc) | 96.39 | 85.27 | 97.26 | 93.06 | 94.38 |
-| model less transistors (dB) | -1.22 | +0.24 | -2.80 | -0.60 | -0.83 |
+| SFDR, model (dBc) | 95.18 | 85.07 | 94.41 | 92.19 | 93.47 |
+| SFDR, transistors (dBc) | 96.19 | 84.60 | 97.11 | 92.50 | 94.14 |
+| model less transistors (dB) | -1.00 | +0.46 | -2.70 | -0.30 | -0.66 |
 | SFDR of the 4096-point spectrum with noise (dBc) | 86.34 | 87.20 | 85.83 | 87.69 | 88.25 |
 | SNR of the 4096-point spectrum (dB) | 62.07 | 62.93 | 61.56 | 63.42 | 63.98 |
 | yield within +-2 mV | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
-| yield within +-1 mV | 0.952 | 0.962 | 0.935 | 0.980 | 0.969 |
-| worst residual (mV) | 1.59 | 1.54 | 1.81 | 1.43 | 1.50 |
-| offset sigma before trim, OTA input (mV) | 0.534 | 0.519 | 0.533 | 0.527 | 0.527 |
-| trim step at the pins (mV) | 0.530 | 0.458 | 0.601 | 0.454 | 0.451 |
-| gain error at 18 dB (dB) | 0.053 | 0.056 | 0.052 | 0.054 | 0.053 |
+| yield within +-1 mV | 0.926 | 0.983 | 0.843 | 0.968 | 0.979 |
+| worst residual (mV) | 1.59 | 1.37 | 1.81 | 1.43 | 1.41 |
+| offset sigma before trim, OTA input (mV) | 0.535 | 0.518 | 0.534 | 0.527 | 0.528 |
+| trim step at the pins (mV) | 0.530 | 0.458 | 0.600 | 0.454 | 0.451 |
+| gain error at 18 dB (dB) | 0.053 | 0.054 | 0.047 | 0.054 | 0.053 |
 
 The ss_cold column is at 1.62 V and -40 C already. The transistor cal runs give 20 of 20 within
-+-1 mV at each corner, so the model's +-1 mV yield is the more cautious figure.
++-1 mV at each corner, so the model's +-1 mV yield is the more cautious figure. The model bench
+runs its block decks four at a time, one ngspice thread each.
 
 ## Calibration logic through the flow
 
@@ -218,60 +236,76 @@ repair, on a 5561 um2 die at 40% utilisation. The run takes 90 s of wall time on
 
 ![vga_core](doc/vga_core_layout.png)
 
-layout/vga_core.py (klayout.db, run by `make gds`) writes build/gds/vga_core.gds, which is never
-committed. A few functions draw one MOS finger row, one res_high_po segment, one MIM unit, taps
-and vias. The three blocks are placed and wired by coordinates, side by side on one vss rail, and
-a channel of met3 tracks below them joins the nets that they share. The core measures 245.5 x
-155.4 um (38151 um2, from signoff's LVS figure).
+Each cell has one script in layout/ (klayout.db, run by `make gds`) that writes
+build/gds/CELL.gds, which is never committed. layout/devices.py holds the layer table and the
+functions that draw one MOS finger row, one res_high_po segment, one MIM capacitor, taps, guard
+rings and vias. Each cell script places these by explicit coordinates and wires them; there is
+no router. In the core the three blocks stand side by side on one vss rail, and a channel of
+met3 tracks below them joins the nets that they share.
 
-| block | size (um) | contents |
+| cell | size (um) | contents |
+|---|---|---|
+| vga_core | 245.5 x 155.4 | trim DAC and bias, OTA and CMFB as below |
+| vga_fb | 193.0 x 72.0 | all twenty 2.5 kOhm units of both sides in one row, the sides alternating, each string's centroid on its input unit, dummies at both ends; switches of two-finger units beside the OTA-input edge with their drivers; the eight lead capacitors in one row, both sides in the same order |
+| vcm_ref | 61.0 x 39.5 | eight divider segments interleaved (upper half at 1, 3, 6, 8, lower half at 2, 4, 5, 7) between two dummies; the 1.8 pF MIM filter beside them; switches, inverter and pull-down in a column |
+| sa_comp | 30.4 x 26.0 | input pair in two crossed rows with end dummies; tail, latch, precharge and first isolation inverters mirrored about the cell's axis, the pair's drains routed to the latch in equal met2 and met3 lengths; SR latch and output buffer beside them |
+
+| block of vga_core | size (um) | contents |
 |---|---|---|
 | trim DAC and bias | 74.5 x 112.5 | 159 unit fingers (W=1, L=5) in one array of 16 rows, every bit and the bias diode centred on the array, a ring of dummies; steering switches and code inverters in slices; bias mirror row with dummies |
 | OTA | 124.0 x 139.0 | input pair in two crossed rows (BAAB over ABBA, parts of 8 fingers) with end dummies and a p-tap guard ring; cascodes in units of four (ABBABAAB); loads, stage 2 and sinks interdigitated with dummies; nulling resistors with dummy segments; eight Miller MIM units in two rows (p n n p over n p p n) |
 | CMFB | 41.0 x 36.0 | sense resistors as 8 equal segments each, interleaved, with dummy segments; sense MIM capacitors side by side; error pair, tail and diode loads with dummies |
 
-Checks (`signoff run signoff/vga_core.toml`): zero errors in Magic's full rules and in the
-kit's KLayout deck (antenna rules not run), netgen match, capacitance-only extraction. Dummy
+| vga_fb | vcm_ref | sa_comp |
+|---|---|---|
+| ![vga_fb](doc/vga_fb_layout.png) | ![vcm_ref](doc/vcm_ref_layout.png) | ![sa_comp](doc/sa_comp_layout.png) |
+
+Each cell has a configuration of its own (signoff/vga_core.toml, vga_fb.toml, vcm_ref.toml,
+sa_comp.toml) with zero errors in Magic's full rules and in the kit's KLayout deck (antenna rules
+not run), a netgen match and one row on that cell alone at tt, ss_cold and ff_hot. Dummy
 transistors are drawn with drain, gate and source on one net, so LVS drops them; dummy resistor
-segments are shorted to vss. The core's estimated wire capacitors were taken out of
-ip/ota.spice and ip/bias.spice, since the extraction supplies them. vga_fb, vcm_ref and
-sa_comp keep theirs. `make doc/vga_core_layout.png` redraws the picture with
-layout/plot_layout.py.
+segments are shorted to vss. Every cell is extracted with capacitance only, except vga_fb in its
+own configuration: there the wire resistance is extracted too, because it adds straight to the
+input unit and the string, and a capacitance-only netlist reads the 18 dB ratio as exactly 8
+(doc/notes/vga_fb_wire_resistance.md). In signoff/vga.toml all four cells are extracted with
+capacitance only. The schematics carry no estimated wire loads any more, and their junction areas
+are the drawn ones. `make doc/CELL_layout.png` redraws a picture with layout/plot_layout.py.
 
 ## Crossings
 
-`make crossings` (outside CI, 2026-12-25, vga_core from its extracted layout as in the results
-table) runs five benches through `signoff sim signoff/crossings.toml` at sf and fs with 1.62 V
-and -40 C (sf_cold, fs_cold) and at ff with 1.62 V and 85 C (ff_low_hot). signoff records these
-corners and judges none of them; the limits in the last column are the specification's and the
-project's. Every run gave its figures. One figure misses a project limit: the main tail of the
-VGA in calibration mode has 0.1995 V at fs_cold, against 0.2 V. It is on signoff/pending
-(`crossings_tail_headroom`), and doc/notes/finger_width_corners.md gives the cause.
-
-After the cal bench took KLU and the 5 ns step ceiling, its three crossing runs were made again
-(`make crossings`, 2026-12-25, stopped after the cal runs). Code, clocks and residuals came out
-as in the table (-0.183, -0.193 and -0.256 mV). The other four benches have not changed since
-their crossing runs.
+The five benches of `make crossings` (cal, sfdr, stb, startup, headroom) were run through
+`signoff sim signoff/crossings.toml BENCH --corner CORNER --samples 0`, the target's own
+command, with the three corners side by side (outside CI, 2026-12-25, all four cells from their
+extracted layouts, as in the results table). The corners are sf and fs with 1.62 V and -40 C
+(sf_cold, fs_cold) and ff with 1.62 V and 85 C (ff_low_hot). signoff records these corners and
+judges none of them; the limits in the last column are the specification's and the project's.
+Every run gave its figures, and every figure meets its limit.
 
 | figure | sf_cold | fs_cold | ff_low_hot | limit | source |
 |---|---|---|---|---|---|
-| cal residual, 0 dB, input-referred (mV) | -0.183 | -0.193 | -0.256 | +-2 | extracted core |
-| cal clocks | 52 | 52 | 52 | <= 64 | extracted core |
-| SFDR at 18 dB (dBc) | 96.2 | 85.0 | 84.9 | >= 60 | extracted core |
-| phase margin, differential (deg) | 79.2 | 59.6 | 71.3 | >= 55 | extracted core |
-| phase margin, CM (deg) | 76.9 | 65.6 | 74.6 | >= 55 | schematic cells of the core |
-| CM step overshoot (%) | 3.2 | 9.1 | 3.5 | | extracted core |
-| CM settling from enable (us) | 0.555 | 0.569 | 0.530 | <= 1 | extracted core |
-| 0 dB recovery from 0 V outputs | 1 | 1 | 1 | >= 1 | extracted core |
-| main tail V_DS (V) | 0.264 | **0.1995 (missed)** | 0.330 | >= 0.2 | extracted core |
-| CMFB tail V_DS (V) | 0.273 | 0.214 | 0.345 | >= 0.2 | extracted core |
-| CMFB pair V_DS (V) | 0.485 | 0.813 | 0.812 | >= 0.2 | extracted core |
-| output CM less VDD/2 (mV) | 2.39 | -5.27 | 3.58 | +-10 | extracted core |
+| cal residual, 0 dB, input-referred (mV) | -0.183 | -0.193 | -0.256 | +-2 | extracted |
+| cal clocks | 52 | 52 | 52 | <= 64 | extracted |
+| SFDR at 18 dB (dBc) | 95.9 | 84.5 | 85.0 | >= 60 | extracted |
+| phase margin, differential, worst gain, 0 Ohm (deg) | 73.5 | 81.1 | 94.5 | >= 55 | extracted |
+| same, 2.5 kOhm a side (deg) | 65.2 | 70.5 | 85.5 | >= 55 | extracted |
+| same, open input (deg) | 57.5 | 60.8 | 74.5 | >= 55 | extracted |
+| phase margin, CM (deg) | 78.6 | 66.4 | 75.9 | >= 55 | schematic cells of the core |
+| CM step overshoot, 0 Ohm / open (%) | 2.5 / 3.3 | 7.9 / 12.8 | 2.8 / 4.5 | | extracted |
+| CM settling from enable (us) | 0.560 | 0.552 | 0.532 | <= 1 | extracted |
+| 0 dB recovery from 0 V outputs | 1 | 1 | 1 | >= 1 | extracted |
+| main tail V_DS (V) | 0.264 | 0.202 | 0.330 | >= 0.2 | extracted |
+| CMFB tail V_DS (V) | 0.275 | 0.216 | 0.347 | >= 0.2 | extracted |
+| CMFB pair V_DS (V) | 0.482 | 0.812 | 0.809 | >= 0.2 | extracted |
+| output CM less VDD/2 (mV) | +4.88 | -2.63 | +6.10 | +-10 | extracted |
 
-The same run on the schematic core (2026-12-25, before the layout) gave 0.202 V on the main
-tail and -1.43 mV of CM error at fs_cold. The kit's models scale each corner's threshold shift
+With only the core drawn and vcm at VDD/2, the main tail in calibration mode had 0.1995 V at
+fs_cold against the project's 0.2 V. vcm now sits 2.5 mV above VDD/2, which centres the CM
+error over these corners (doc/notes/calibration_tail_headroom.md). With tap 1's lead capacitor
+at 1.2 pF, 0 dB with an open input had 54.3 degrees at sf_cold; at 1.0 pF it has 57.5
+(doc/notes/source_impedance_margin.md). The kit's models scale each corner's threshold shift
 with the instance's whole W, so a schematic line with nf fingers reads differently from the
-extracted fingers away from tt (doc/notes/finger_width_corners.md).
+extracted fingers away from tt (doc/notes/finger_width_corners.md). At sf_cold every operating
+point of the stb deck needs ngspice's source stepping, so that run takes about ten minutes.
 
 ## Set-up and use
 
@@ -285,12 +319,13 @@ Two commands do all the work on a fresh machine of this kind, from the project's
 klayout module ($PYTHON_EXE, or python3), Magic, Netgen and KLayout for the checks, the SKY130
 kit under $PDK_ROOT, OpenROAD-flow-scripts under $FLOW_HOME with OpenROAD and Yosys, and
 `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS
-is signed off. Today both configurations end SIGNOFF PASS.
+is signed off. Today every configuration in signoff/ ends SIGNOFF PASS.
 
 What is not met or not built yet is in signoff/pending, which `make test` prints. A whole
-`make test` takes about 24 minutes on 8 cores: the spec items 18 minutes, with the 63
-calibration runs and the six model-bench runs the largest parts, and the three faults of
-signoff/vga.toml 5 minutes after them.
+`make test` takes about 26 minutes on 8 cores: the spec items of signoff/vga.toml 21.5 minutes,
+with the 63 calibration runs the largest part, then the three stb runs (about 6 minutes each,
+24 loop analyses and two CM steps) and the startup runs (4 minutes each), its three faults
+3 minutes, and the four cell configurations about 2 minutes together.
 
 Outside CI:
 
@@ -301,36 +336,45 @@ Outside CI:
 
 ## Records
 
-- Switch bench (`make switch`, schematic, ss, 1.62 V, -40 C, kit spinit in the run folder):
-  R_on of one input switch is 65.0 Ohm at 0.81 V and at most 191.7 Ohm at 0.90 V. The 18 dB
-  tap switch reads 8.03 times R_on,in.
-- Block benches (`make blocks`, schematic, tt, kit spinit in the run folder): the comparator
-  decides in 2.04 ns and kicks 13.1 mV back onto its inputs. vcm_ref settles in 191.7 ns.
+- Switch bench (`make switch`, schematic, ss, 1.62 V, -40 C, kit spinit in the run folder,
+  2026-12-25): R_on of one input switch is 61.1 Ohm at 0.81 V, 28.8 and 137.9 Ohm at the edges
+  of the input CM range (0.76 and 0.86 V), and at most 196.4 Ohm from 0.6 to 1.0 V. The 18 dB
+  tap switch reads 8.01 times R_on,in. Until this date the bench stepped 50 mV and read 65.0 Ohm
+  at 0.81 V by interpolation (doc/notes/switch_ron.md).
+- Block benches (`make blocks`, schematic, tt, kit spinit in the run folder, 2026-12-25): the
+  comparator decides in 2.04 ns and kicks 13.1 mV back onto its inputs. vcm_ref sits 2.36 mV
+  above VDD/2 by design and settles in 204.6 ns with 170 fF of CMFB gates on vcm.
+- vcm_ref with mismatch (`signoff sim signoff/vcm_ref.toml vcm_ref --corner tt --samples 30`,
+  extracted cell, 2026-12-25): vcm less VDD/2 from -0.54 to +5.39 mV, mean +2.48 mV, sigma
+  1.50 mV. One sample of 30 lies beyond the +-5 mV that vcm_error_mv holds at nominal; that row
+  has no mismatch samples, and the output CM error that the CMFB adds to it is judged by
+  output_cm_error (+-10 mV, nominal).
 - CPU time of one extracted cal run: 133 s of user time at tt (`signoff sim signoff/vga.toml cal
   --corner tt --samples 0`, 2026-12-25) with the default sparse solver and a 1 ns step ceiling.
   With KLU and a 5 ns ceiling the mean of nine runs (tt, ss_cold, ff_hot, each nominal and
   with mismatch seeds 1 and 2) fell from 101.9 s to 38.6 s of ngspice user time, with the same
   code, clocks, residual and power to six digits (2026-12-25, the machine shared with other runs).
-- Model bench in CI (2026-12-25): 158 to 203 s of wall time a run, most of it the trim sweep and
-  the transistor SFDR deck; one run took 445 s while the faults ran beside it.
+- Model bench: 158 to 203 s of wall time a run in CI while its block decks ran one after another
+  (2026-12-25). With four side by side, tt and its 1.62 V, -40 C run took 76 s of wall time
+  together (`signoff sim signoff/vga.toml model --corner tt`, 2026-12-25).
 - CPU time on the schematic core (2026-12-24, 8 cores, one ngspice thread a run): one cal run at ss_cold,
   `signoff sim signoff/vga.toml cal --corner ss_cold --samples 0`, 29 s; one SFDR run,
   `signoff sim signoff/vga.toml sfdr --corner tt`, 10.6 s.
-- CI: the whole `.ci/run` on a fresh clone with an empty HOME took 1430 s of wall time with the
-  model, the flow and four faults (2026-12-25, SIGNOFF PASS for both configurations). Before the
-  model and the flow, four runs took 1237, 1243, 1343 and 1147 s (SIGNOFF OPEN on the rows then
-  pending), and before the layout 310 s.
+- CI: the whole `.ci/run` on a fresh clone with an empty HOME took 1534 s of wall time with all
+  four cells drawn, five configurations and four faults (2026-12-25, SIGNOFF PASS for every
+  configuration). With only the core drawn it took 1430 s, before the model and the flow 1147 to
+  1343 s, and before the layout 310 s.
 
 ## Layout of the tree
 
 | folder | contents |
 |---|---|
 | ip/ | SPICE subcircuits, one block a file |
-| layout/ | vga_core.py, the drawn core (klayout.db); plot_layout.py, the picture in doc/ |
+| layout/ | devices.py, the layer table and device primitives; vga_core.py, vga_fb.py, vcm_ref.py and sa_comp.py, one script a cell (klayout.db); plot_layout.py, the pictures in doc/ |
 | rtl/ | vga_cal and its d_cosim wrapper, logic and reset benches, Makefile |
 | flow/ | ORFS configuration, SDC and post-CTS repair of vga_cal, run_flow.sh and figures.tcl |
 | benches/ | ngspice decks: ac, stb, startup, cal, sfdr, noise, trim, headroom, ol_gain, switch, block benches; model/, the model bench's block decks |
 | nosvel/ | spectrum.py: SFDR, HD2, HD3, THD, SNR, SINAD, ENOB of a coherent record; model.py, the VGA model; model_bench.py, its bench |
 | tests/ | pytest cases of the spectrum code and the model, their inputs and generators, planted faults (circuit, layout and logic) |
-| signoff/ | vga.toml, vga_core.toml (the core alone), crossings.toml (outside CI), the specification's vga.limits.toml (unchanged copy), pending |
+| signoff/ | vga.toml, one configuration a drawn cell (vga_core.toml, vga_fb.toml, vcm_ref.toml, sa_comp.toml), crossings.toml (outside CI), the specification's vga.limits.toml (unchanged copy), pending |
 | doc/ | datasheet.md, design_review.rst, notes/ on each design failure met, plots.py and the curves it draws, the layout picture |

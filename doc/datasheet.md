@@ -9,9 +9,10 @@ successive-approximation search. The residual offset stays within +-2 mV at the 
 every gain, down to 1.62 V.
 
 The amplifier is a two-stage Miller OTA with a cascoded first stage and a continuous-time CMFB,
-closed by a res_high_po feedback string whose gain switches sit at the OTA's virtual ground. The
-core (OTA, CMFB, trim DAC and bias) is drawn. The feedback network, vcm_ref and the comparator
-are schematic cells so far.
+closed by a res_high_po feedback string whose gain switches sit at the OTA's virtual ground. A
+MIM lead capacitor from each output to each tap keeps the loop stable from an ideal source to a
+mixer that is switched off. All four analog cells (vga_core, vga_fb, vcm_ref and sa_comp) are
+drawn, and every figure below comes from their extracted netlists unless it says otherwise.
 
 ## Pins
 
@@ -39,11 +40,24 @@ trim, cmp_clk and done.
 | temperature | -40 | 27 | 85 | C |
 | ibias | | 10 | | uA |
 | load per output | | 2 | | pF |
-| input common mode | | VDD/2 | | V |
+| input common mode | VDD/2 - 50 mV | VDD/2 | VDD/2 + 50 mV | V |
+| mixer source resistance for stability, per side | 0 | | open | Ohm |
 | calibration clock | | 10 | | MHz |
 
 The gains are measured from the input pins, so the mixer drives 2.5 kOhm per side plus its own
-source resistance (50 Ohm in every bench).
+source resistance (50 Ohm in the gain, bandwidth and SFDR benches). A source resistance R_s per
+side lowers every gain by 20 log10(1 + R_s / 2.5 kOhm), 0.17 dB at 50 Ohm, which the gain rows
+do not include.
+
+Every row holds with the mixer's common mode anywhere from VDD/2 - 50 mV to VDD/2 + 50 mV. The
+input switch at the OTA input is the part that limits the range. At ss, 1.62 V and -40 C it reads
+61.1 Ohm with its node at VDD/2, 28.8 Ohm at the low edge and 137.9 Ohm at the high edge (`make
+switch`, schematic). Its on-resistance rises steeply above the range (196 Ohm at 0.90 V), and
+with the common mode 90 mV high the SFDR at 18 dB fell to 70.8 dBc in an earlier run.
+
+The differential loop is stable for any source resistance from 0 Ohm to an open input (a mixer
+that is powered down), at every gain. The stb bench checks 0 Ohm, 2.5 kOhm and 1 MOhm a side at
+all four gains.
 
 ## Power-up sequence
 
@@ -61,61 +75,88 @@ en at the slowest corner.
 
 ## Characteristics
 
-One run made every figure below: `signoff run signoff/vga.toml` inside `.ci/run` on a fresh
-clone, 2026-12-25, verdict SIGNOFF PASS. "Extracted core" means vga_core from its extracted
-layout (Magic, capacitance only) with vga_fb, vcm_ref and sa_comp from their schematics. "Model"
-means nosvel/model.py with its parameters from block runs at the same corner. The worst figure is
+One run made every figure below: `.ci/run` on a fresh clone, 2026-12-25, every configuration
+SIGNOFF PASS. "Extracted" means the four cells (vga_core, vga_fb, vcm_ref, sa_comp) from their
+layouts, extracted by Magic with capacitance only; the cal and startup benches also carry the
+kit's sky130_fd_sc_hd buffers between the logic and the IP from their schematics. "Model" means
+nosvel/model.py with its parameters from block runs at the same corner. The worst figure is
 taken over tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff,
 1.98 V, 85 C, low R and C) unless the row names fewer.
 
 | row | figure | limit | worst | where | source |
 |---|---|---|---|---|---|
-| residual_offset_yield | share of 20 mismatch samples within +-2 mV after calibration, 1.62 V, -40 C | >= 0.95 | 1.0 | every corner | extracted core |
-| residual_offset_yield_1mv | same within +-1 mV (stretch) | >= 0.95 | 1.0 | every corner | extracted core |
-| cal_typical | residual input offset after calibration, worst gain | +-2 mV | -0.228 mV | tt | extracted core |
-| cal_corners | same, every corner | +-2 mV | -0.261 mV | ff_hot | extracted core |
-| cal_clocks | clocks from reset release to done | <= 64 | 52 | every corner | extracted core |
-| power | supply power after calibration, 18 dB | <= 3 mW | 2.13 mW | tt | extracted core |
-| gain_0db | gain error at 100 kHz | +-0.3 dB | -0.012 dB | ff_hot | extracted core |
-| gain_6db | gain error at 100 kHz | +-0.3 dB | 0.016 dB | ss_cold | extracted core |
-| gain_12db | gain error at 100 kHz | +-0.3 dB | 0.037 dB | ss_cold | extracted core |
-| gain_18db | gain error at 100 kHz | +-0.3 dB | 0.056 dB | ss_cold | extracted core |
-| bandwidth_18db | -3 dB bandwidth at 18 dB | >= 4 MHz | 8.06 MHz | ss_cold | extracted core |
-| sfdr_18db | SFDR, 1.0 Vppd at 332.03125 kHz, 20 MS/s, N = 1024 | >= 60 dBc | 85.3 dBc | ss_cold | extracted core |
-| noise_18db | input noise density at 1 MHz, 18 dB, .noise (stretch) | <= 14 nV/rtHz | 11.6 nV/rtHz | ff_hot | extracted core |
-| phase_margin_dm | differential loop at 0 dB | >= 55 deg | 59.8 deg | ff_hot | extracted core |
-| phase_margin_cm | CMFB loop | >= 55 deg | 68.0 deg | ff_hot | schematic cells of the core |
-| cm_settling | output CM within 5 mV, from enable | <= 1 us | 0.564 us | ss_cold | extracted core |
-| model_sfdr_agreement | model SFDR less transistor SFDR, same tone and record | +-3 dB | -2.80 dB | ff_hot | model against extracted core |
+| residual_offset_yield | share of 20 mismatch samples within +-2 mV after calibration, 1.62 V, -40 C | >= 0.95 | 1.0 | every corner | extracted |
+| residual_offset_yield_1mv | same within +-1 mV (stretch) | >= 0.95 | 1.0 | every corner | extracted |
+| cal_typical | residual input offset after calibration, worst gain | +-2 mV | -0.228 mV | tt | extracted |
+| cal_corners | same, every corner | +-2 mV | -0.261 mV | ff_hot | extracted |
+| cal_clocks | clocks from reset release to done | <= 64 | 52 | every corner | extracted |
+| power | supply power after calibration, 18 dB | <= 3 mW | 2.13 mW | tt | extracted |
+| gain_0db | gain error at 100 kHz | +-0.3 dB | -0.012 dB | ff_hot | extracted |
+| gain_6db | gain error at 100 kHz | +-0.3 dB | 0.015 dB | ss_cold | extracted |
+| gain_12db | gain error at 100 kHz | +-0.3 dB | 0.035 dB | ss_cold | extracted |
+| gain_18db | gain error at 100 kHz | +-0.3 dB | 0.053 dB | ss_cold | extracted |
+| bandwidth_18db | -3 dB bandwidth at 18 dB | >= 4 MHz | 4.30 MHz | ss_cold | extracted |
+| sfdr_18db | SFDR, 1.0 Vppd at 332.03125 kHz, 20 MS/s, N = 1024 | >= 60 dBc | 84.6 dBc | ss_cold | extracted |
+| noise_18db | input noise density at 1 MHz, 18 dB, .noise (stretch) | <= 14 nV/rtHz | 11.6 nV/rtHz | ff_hot | extracted |
+| phase_margin_dm | differential loop at 0 dB, 0 Ohm source | >= 55 deg | 79.3 deg | ff_hot | extracted |
+| phase_margin_cm | CMFB loop | >= 55 deg | 68.9 deg | ff_hot | schematic cells of the core |
+| cm_settling | output CM within 5 mV, from enable | <= 1 us | 0.568 us | ss_cold | extracted |
+| model_sfdr_agreement | model SFDR less transistor SFDR, same tone and record | +-3 dB | -2.70 dB | ff_hot | model against extracted |
 | logic_bench | failures of the logic bench | 0 | 0 | RTL | Icarus |
 | logic_reset | unknown outputs after reset | 0 | 0 | RTL | Icarus |
 | flow_setup_slack | worst setup slack, slow and fast, 5% derate | >= 0 ns | 77.571 ns | slow | routed vga_cal |
 | flow_hold_slack | worst hold slack, slow and fast, 5% derate | >= 0 ns | 0.155 ns | fast | routed vga_cal |
 | flow_violations | routing DRC and antenna | 0 | 0 | | routed vga_cal |
-| startup_recovery | 0 dB VGA from 0 V outputs recovers | >= 1 | 1 | every corner | extracted core |
-| trim_dnl_low, trim_dnl_high | DAC step against the mean step | +-0.5 LSB | -0.046 LSB | ss_cold | extracted core |
-| trim_span_low, trim_span_high | code 0 and 63 against the DAC's zero, at the pins | beyond +-12 mV | -14.43, +14.43 mV | ss_cold | extracted core |
-| trim_step_typical | mean step at the pins | 0.45 to 0.55 mV | 0.530 mV | tt | extracted core |
-| trim_span_low_typical, trim_span_high_typical | span at tt | beyond +-15 mV | -16.71, +16.71 mV | tt | extracted core |
-| tail_headroom | V_DS of the main tail | >= 0.2 V | 0.211 V | ss_cold | extracted core |
-| cmfb_tail_headroom | V_DS of the CMFB tail | >= 0.2 V | 0.221 V | ss_cold | extracted core |
-| cmfb_pair_headroom | V_DS of the CMFB input devices | >= 0.2 V | 0.590 V | ss_cold | extracted core |
-| output_cm_error | output CM less VDD/2 | +-10 mV | -2.74 mV | ss_cold | extracted core |
-| gain_mismatch_0db .. _18db | gain error in 20 mismatch samples, tt | +-0.3 dB | 0.085 dB | 18 dB, sample 1 | extracted core |
+| phase_margin_dm_2k5 | differential loop, 2.5 kOhm source a side, worst gain | >= 55 deg | 68.3 deg | ff_hot, 0 dB | extracted |
+| phase_margin_dm_open | differential loop, open input (1 MOhm a side), worst gain | >= 55 deg | 57.1 deg | ff_hot, 0 dB | extracted |
+| sfdr_18db_cm_low | SFDR at 18 dB, input CM VDD/2 - 50 mV | >= 60 dBc | 93.1 dBc | ss_cold | extracted |
+| sfdr_18db_cm_high | SFDR at 18 dB, input CM VDD/2 + 50 mV | >= 60 dBc | 76.5 dBc | ss_cold | extracted |
+| startup_recovery | 0 dB VGA from 0 V outputs recovers | >= 1 | 1 | every corner | extracted |
+| trim_dnl_low, trim_dnl_high | DAC step against the mean step | +-0.5 LSB | -0.046 LSB | ss_cold | extracted |
+| trim_span_low, trim_span_high | code 0 and 63 against the DAC's zero, at the pins | beyond +-12 mV | -14.42, +14.43 mV | ss_cold | extracted |
+| trim_step_typical | mean step at the pins | 0.45 to 0.55 mV | 0.530 mV | tt | extracted |
+| trim_span_low_typical, trim_span_high_typical | span at tt | beyond +-15 mV | -16.70, +16.71 mV | tt | extracted |
+| tail_headroom | V_DS of the main tail | >= 0.2 V | 0.213 V | ss_cold | extracted |
+| cmfb_tail_headroom | V_DS of the CMFB tail | >= 0.2 V | 0.224 V | ss_cold | extracted |
+| cmfb_pair_headroom | V_DS of the CMFB input devices | >= 0.2 V | 0.588 V | ss_cold | extracted |
+| output_cm_error | output CM less VDD/2 | +-10 mV | +4.91 mV | ff_hot | extracted |
+| gain_mismatch_0db .. _18db | gain error in 20 mismatch samples, tt | +-0.3 dB | 0.106 dB | 18 dB, sample 18 | extracted |
 | model_offset_yield | 1000 samples within +-2 mV, 1.62 V, -40 C | >= 0.95 | 1.0 | every corner | model |
-| model_offset_yield_1mv | same within +-1 mV (stretch) | >= 0.95 | 0.962 | ss_cold | model |
-| model_trim_dnl_low, _high | DAC step against the mean, model | +-0.5 LSB | -0.046 LSB | ss_cold | model, levels from the extracted core |
+| model_offset_yield_1mv | same within +-1 mV (stretch) | >= 0.95 | 0.968 | tt | model |
+| model_trim_dnl_low, _high | DAC step against the mean, model | +-0.5 LSB | -0.046 LSB | ss_cold | model, levels from the extracted cells |
 | open_loop_gain | open-loop DC gain of the core with the 0 dB load (signoff/vga_core.toml) | >= 60 dB | 63.2 dB | ff_hot | extracted core alone |
+| fb_ratio_error_18db | 18 dB feedback path over input path, switches included, less 8 (signoff/vga_fb.toml) | +-0.5 % | +0.090 % | ff_hot | extracted vga_fb alone, with wire resistance |
+| comparator_decide_ns | cmp_clk rising to a valid cmp, 1 mV at the output CM (signoff/sa_comp.toml) | <= 20 ns | 5.27 ns | ss_cold | extracted sa_comp alone |
+| vcm_error_mv | vcm less VDD/2 (signoff/vcm_ref.toml) | +-5 mV | +2.71 mV | ff_hot | extracted vcm_ref alone |
 
 The first 22 rows are the specification's and the rest are the project's. The noise figure is
-.noise of the continuous-time amplifier, since ngspice has no periodic noise analysis. One
-crossing figure misses a project limit and is listed in signoff/pending: the main tail in
-calibration mode has 0.1995 V at fs, 1.62 V, -40 C on the extracted core, against 0.2 V
-(`make crossings`, 2026-12-25).
+.noise of the continuous-time amplifier, since ngspice has no periodic noise analysis. vcm sits
+about 2.5 mV above VDD/2 by design, which centres the output CM error over the corners and the
+crossings of the ranges. With mismatch its sigma is 1.5 mV (30 samples at tt, extracted
+vcm_ref), so about one part in 30 sits more than 5 mV above VDD/2; vcm_error_mv is judged at
+nominal only.
+
+### Stability against the source
+
+The loop is checked at 0 Ohm, 2.5 kOhm and 1 MOhm a side, at all four gains, in the same run.
+0 dB was the worst gain at every corner and source. The CM step is a 5 uA step into both outputs.
+
+| corner | 0 Ohm | 2.5 kOhm | open input | 18 dB, open input | CM step overshoot, 0 Ohm / open | CM step settling to 1%, 0 Ohm / open |
+|---|---|---|---|---|---|---|
+| tt | 89.9 deg | 80.4 deg | 70.4 deg | 74.0 deg | 4.2 / 6.7 % | 141 / 139 ns |
+| ss_cold | 80.5 deg | 70.9 deg | 62.1 deg | 92.7 deg | 2.8 / 3.9 % | 149 / 149 ns |
+| ff_hot | 79.3 deg | 68.3 deg | 57.1 deg | 59.0 deg | 6.1 / 10.4 % | 137 / 195 ns |
+
+At the crossings of the ranges (outside CI, extracted cells), the worst gain with an open input
+gave 57.5 deg at sf, 1.62 V, -40 C, 60.8 deg at fs, 1.62 V, -40 C and 74.5 deg at ff, 1.62 V,
+85 C.
 
 ## Curves
 
-Gain against frequency at the four gains (extracted core):
+Gain against frequency at the four gains (extracted cells). The lead capacitors set a
+closed-loop pole near 1/(2 pi R_f C_lead) at every gain, so the bandwidth lies between about
+4.3 MHz (18 dB, ss_cold) and a little above 6 MHz at every gain rather than rising at the low
+gains:
 
 ![gain](gain_response.png)
 
@@ -131,7 +172,7 @@ transistor samples marked:
 
 ![residual](residual_histogram.png)
 
-Trim DAC transfer at the pins, 18 dB (extracted core):
+Trim DAC transfer at the pins, 18 dB (extracted cells):
 
 ![trim](trim_transfer.png)
 
@@ -141,15 +182,27 @@ doc/plots.py draws these from the run's outputs (`make plots`).
 
 ![vga_core](vga_core_layout.png)
 
-The core measures 245.5 x 155.4 um and is clean in Magic's and KLayout's DRC (antenna rules not
-run) and matches its schematic in netgen. The input pair is a common centroid of two crossed
-rows with end dummies, and the trim DAC is one array of unit fingers with every bit centred.
+| cell | size (um) | drawn as |
+|---|---|---|
+| vga_core | 245.5 x 155.4 | input pair a common centroid of two crossed rows with end dummies; trim DAC one array of unit fingers with every bit centred |
+| vga_fb | 193.0 x 72.0 | both sides' twenty units in one interdigitated row with end dummies, each string centred on its input unit; switches beside the OTA-input edge; lead capacitors in one row |
+| vcm_ref | 61.0 x 39.5 | divider halves interleaved with end dummies; MIM filter beside them |
+| sa_comp | 30.4 x 26.0 | input pair in two crossed rows with dummies; latch mirrored about the cell's axis |
+
+| vga_fb | vcm_ref | sa_comp |
+|---|---|---|
+| ![vga_fb](vga_fb_layout.png) | ![vcm_ref](vcm_ref_layout.png) | ![sa_comp](sa_comp_layout.png) |
+
+Each cell is clean in Magic's and KLayout's DRC (antenna rules not run), matches its schematic in
+netgen, and is signed off on its own with one row (signoff/vga_core.toml, vga_fb.toml,
+vcm_ref.toml, sa_comp.toml). The cells are not yet placed and wired as one macro; the integrator
+joins them as ip/vga.spice does.
 
 ## Model
 
 The model (nosvel/model.py) predicts gain error, offset before and after trim, the trim steps,
 noise and third-order distortion from block runs made at the same corner by the model bench.
-Its SFDR at 18 dB agrees with the transistors within -2.80 to +0.24 dB at tt, ss_cold and
-ff_hot. Its 1000-sample yield within +-1 mV at 1.62 V and -40 C (0.962 to 0.98) is lower than the 20
-of 20 of the transistor samples, because it takes the comparator's offset spread from eight
-ramp runs. The README lists every term, its block runs and the model bench's figures.
+Its SFDR at 18 dB agrees with the transistors within -2.70 to +0.46 dB at tt, ss_cold and
+ff_hot. Its 1000-sample yield within +-1 mV at 1.62 V and -40 C (0.968 to 0.983) is lower than
+the 20 of 20 of the transistor samples, because it takes the comparator's offset spread from
+eight ramp runs. The README lists every term, its block runs and the model bench's figures.

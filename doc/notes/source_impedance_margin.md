@@ -50,11 +50,18 @@ Attempts 4 and 5 used the schematic core with MIM capacitors, at ss_cold and ff_
 ## Adopted
 
 - The tap capacitors of attempt 4, MIM in vga_fb with their bottom plates on the outputs, with
-  tap 8 trimmed to 0.45 pF once vga_fb was drawn (see below).
+  tap 8 trimmed to 0.45 pF and tap 1 to 1.0 pF once vga_fb was drawn (see below).
 - The nulling resistor at w=2 l=5 in the OTA, redrawn in layout/vga_core.py.
 
-On the extracted core with the schematic vga_fb (`signoff sim signoff/vga.toml stb` and `ac`,
-2026-12-25), the worst margins were 72.0 degrees at tt, 62.7 at ss_cold and 57.8 at ff_hot
-(18 dB, open input). The 18 dB bandwidth at ss_cold was 4.29 MHz. The figures with every cell
-extracted are in the README. The stb bench now steps every gain at each source resistance, and
-the rows phase_margin_dm_2k5 and phase_margin_dm_open hold the worst gain at every corner.
+With vga_fb still a schematic, the extracted core gave 57.8 degrees worst (ff_hot, 18 dB,
+open input) and 4.29 MHz at 18 dB, ss_cold. Drawing vga_fb moved both. Its extraction puts
+171 fF on each OTA input, most of it coupling to the tap nodes inside the switches, which adds
+lead at 0 dB. The 18 dB bandwidth at ss_cold fell to 4.15 MHz, and at the sf crossing 0 dB with
+an open input fell to 54.3 degrees. Tap 8 went to 0.45 pF, which gave back 4.29 MHz, and tap 1
+to 1.0 pF, which gave 57.5 degrees at the sf crossing and 57.1 at ff_hot (`signoff sim` of stb and
+ac on the four extracted cells, 2026-12-25).
+
+The run that signs it off is in the README (`.ci/run`, 2026-12-25): 57.1 degrees worst with an
+open input and 68.3 degrees at 2.5 kOhm, both at ff_hot and 0 dB, and 4.30 MHz at 18 dB,
+ss_cold. The stb bench now steps every gain at each source resistance, and the rows
+phase_margin_dm_2k5 and phase_margin_dm_open hold the worst gain at every corner.
