@@ -162,7 +162,7 @@ def simulate_all():
 def parameters_from_blocks(results):
     parameters = {}
 
-    printed, folder = results["feedback"]
+    printed = results["feedback"][0]
     parameters["ratio"] = [need(printed, f"ratio_{index}", "feedback") for index in range(4)]
 
     parameters["open_loop"] = ac_table(results["open_loop"][1], "open_loop_out.txt")
