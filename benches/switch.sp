@@ -11,12 +11,12 @@ Nosvel VGA input switch on-resistance at ss, 1.62 V, -40 C
 Vdd vdd 0 {vdd}
 Vnode node 0 {vdd/2}
 Iin in_out 0 1u
-Xinn node vdd in_out 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=192 nf=16 ad=55.68 as=55.68 pd=393.28 ps=393.28
-Xinp node 0 in_out vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96 nf=16 ad=27.84 as=27.84 pd=201.28 ps=201.28
+Xinn node vdd in_out 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=192 nf=16 ad=27.84 as=31.32 pd=196.64 ps=221.22
+Xinp node 0 in_out vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
 Rin_load in_out node 1G
 I8 tap_out 0 1u
-X8n node vdd tap_out 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
-X8p node 0 tap_out vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+X8n node vdd tap_out 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+X8p node 0 tap_out vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 R8_load tap_out node 1G
 
 .control

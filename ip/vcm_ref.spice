@@ -6,7 +6,7 @@ xinv_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 p
 
 * SUPPLY SWITCHES
 * Both switches sit at the rails with full gate drive. They are 50 to 90 Ohm against 78 kOhm of
-* string, and the PMOS is widened to match the NMOS, which keeps vcm within 0.5 mV of VDD/2.
+* string, and the PMOS is widened to match the NMOS, so the switches move vcm by under 0.5 mV.
 xsw_top top en_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=48 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64 ; wide for low on-resistance
 xsw_bottom bottom en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 ; wide for low on-resistance
 

@@ -52,7 +52,7 @@ do not include.
 Every row holds with the mixer's common mode anywhere from VDD/2 - 50 mV to VDD/2 + 50 mV. The
 input switch at the OTA input is the part that limits the range. At ss, 1.62 V and -40 C it reads
 61.1 Ohm with its node at VDD/2, 28.8 Ohm at the low edge and 137.9 Ohm at the high edge (`make
-switch`, schematic). Its on-resistance rises steeply above the range (196 Ohm at 0.90 V), and
+switch`, schematic). Its on-resistance rises steeply above the range (196 Ohm at 0.91 V), and
 with the common mode 90 mV high the SFDR at 18 dB fell to 70.8 dBc in an earlier run.
 
 The differential loop is stable for any source resistance from 0 Ohm to an open input (a mixer

@@ -13,3 +13,7 @@ diode. With a 60 uA CMFB tail the output CM sat 12 mV low. A 50 uA tail gives th
 
 On the extracted core (`signoff sim signoff/vga.toml headroom`, 2026-12-25) the same bench prints
 0.72 mV at tt, -2.74 mV at ss_cold and 1.93 mV at ff_hot.
+
+Since vcm was set 2.5 mV above VDD/2 (doc/notes/calibration_tail_headroom.md), the CI run of
+2026-12-25 on the four extracted cells gives -0.14 to +4.91 mV over tt, ss_cold and ff_hot
+(row output_cm_error).

@@ -31,10 +31,10 @@ move with it. The extracted core is the one that carries the finger widths as dr
 signoff's rows are judged on it.
 
 What stands: the rows of signoff/vga.toml are met on the extracted core at tt, ss_cold and
-ff_hot. At fs_cold the calibration-mode tail at 0.1995 V is recorded in the README's crossings
-table and kept in signoff/pending as `crossings_tail_headroom`. The schematic figures away from
-tt are a guide only; a schematic line written by finger width (`w=1 m=32`) would get the same
-corner shift as the layout.
+ff_hot. At fs_cold the calibration-mode tail had 0.1995 V with vcm at VDD/2; vcm now sits
+2.5 mV higher and the tail has 0.2018 V there (doc/notes/calibration_tail_headroom.md). The
+schematic figures away from tt are a guide only; a schematic line written by finger width
+(`w=1 m=32`) would get the same corner shift as the layout.
 
 The headroom bench at fs_cold on the extracted core (`signoff sim signoff/crossings.toml
 headroom --corner fs_cold`, 2026-12-25) shows why calibration mode is the lower of the two. The
