@@ -8,6 +8,7 @@ Nosvel core headroom at 18 dB and in calibration mode
 .include ../ip/vga_fb.spice
 .include ../ip/vcm_ref.spice
 .param vdd=1.8
+.param cm_shift=0
 .options num_threads=1
 
 * SUPPLY AND BIAS
@@ -16,8 +17,9 @@ Ib18 vdd ib18 10u
 Ibc vdd ibc 10u
 
 * INPUT
-Vsp sp 0 {vdd/2}
-Vsn sn 0 {vdd/2}
+* cm_shift moves the mixer's common mode from VDD/2.
+Vsp sp 0 {vdd/2+cm_shift}
+Vsn sn 0 {vdd/2+cm_shift}
 R18p sp i18p 50
 R18n sn i18n 50
 Rcp sp icp 50
