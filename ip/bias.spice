@@ -21,4 +21,11 @@ XMnd pdr nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8
 XMdd pbd pbd vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=32 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56 ; 32 DAC fingers, I_u/2 each
 XMdsw pdr en pbd vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdoff pbd en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* REFERENCE BOOST
+* Five DAC-line fingers return 5/32 of the nb current into the nb diode, so every NMOS mirror
+* runs 1.185 times ibias with the weights of its own fingers. The extra current is for the
+* loop's speed at slow, 1.62 V and 85 C; the DAC line follows it, so the trim step keeps its
+* ratio to 1/gm1.
+XMinj nb pbd vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=5 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9 ; 1.9 uA at a 10 uA ibias
 .ends bias

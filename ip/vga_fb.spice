@@ -39,14 +39,14 @@ XRn8 fn7 fn8 vss sky130_fd_pr__res_high_po w=3 l=21.8
 * each output to each tap bypasses the string above the crossover. Each tap has its own, so
 * the 18 dB bandwidth keeps its room while 0 dB gets the most lead. Bottom plates on the
 * outputs, which the OTA drives.
-XCl1p fp1 outp sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 ; 1.0 pF, tap 1
+XCl1p fp1 outp sky130_fd_pr__cap_mim_m3_1 W=21.05 L=21.05 ; 0.9 pF, tap 1
 XCl2p fp2 outp sky130_fd_pr__cap_mim_m3_1 W=19.85 L=19.85 ; 0.8 pF, tap 2
 XCl4p fp4 outp sky130_fd_pr__cap_mim_m3_1 W=14 L=14 ; 0.4 pF, tap 4
-XCl8p fp8 outp sky130_fd_pr__cap_mim_m3_1 W=14.85 L=14.85 ; 0.45 pF, tap 8
-XCl1n fn1 outn sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+XCl8p fp8 outp sky130_fd_pr__cap_mim_m3_1 W=14 L=14 ; 0.4 pF, tap 8
+XCl1n fn1 outn sky130_fd_pr__cap_mim_m3_1 W=21.05 L=21.05
 XCl2n fn2 outn sky130_fd_pr__cap_mim_m3_1 W=19.85 L=19.85
 XCl4n fn4 outn sky130_fd_pr__cap_mim_m3_1 W=14 L=14
-XCl8n fn8 outn sky130_fd_pr__cap_mim_m3_1 W=14.85 L=14.85
+XCl8n fn8 outn sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 
 * SWITCHES AT THE VIRTUAL GROUND
 * Every gain and input switch is made of units of two fingers (N W=24 L=0.15, P W=12 L=0.35,

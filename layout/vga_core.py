@@ -184,7 +184,7 @@ def draw_ota(layout):
     riser(cell, OTA_PINS["vctrl"], OTA_PIN_VIA, 64180)
 
     # NULLING RESISTORS
-    resistors = [res_high_po(cell, x, 64500, 2, 5) for x in (57100, 59700, 62300, 64900)]
+    resistors = [res_high_po(cell, x, 64500, 2, 4.5) for x in (57100, 59700, 62300, 64900)]
     fill(cell, "rpm", resistors[0]["box"] + resistors[3]["box"])
     # Dummy segments are shorted to vss so that LVS drops them.
     for dummy in (resistors[0], resistors[3]):
@@ -519,7 +519,8 @@ DAC_NETS = {"d": "pbd", "h": "sh", **{str(bit): f"s{bit}" for bit in range(6)}}
 DAC_BUS_X = {net: 67200 + 900 * i for i, net in enumerate(
     ["pbd", "s5", "s4", "s3", "s2", "s1", "s0", "sh"])}
 DAC_TRACK_Y = {"o1p": 10000, "o1n": 11000, "sh": 12000, "s0": 13000, "s1": 14000, "s2": 15000,
-               "s3": 16000, "s4": 17000, "s5": 18000, "pbd": 19000, "en": 20000, "pb": 21000}
+               "s3": 16000, "s4": 17000, "s5": 18000, "pbd": 19000, "en": 20000, "pb": 21000,
+               "nb": 22000}
 
 DAC_PADS = {"pb": 3600, "nb": 16665, "en_b": 19900, "ibias": 22900, "en": 25900,
             **{f"trim{bit}": 28900 + 5000 * bit for bit in range(6)},
@@ -745,10 +746,34 @@ def draw_bias(cell, landings):
                           ("en_b", DAC_NFET_Y + 500, "li1"), ("ibias", 2325, "met1")):
         via_stack(cell, DAC_PADS[net], y, layer, "met2")
         vertical(cell, "met2", DAC_PADS[net], RAIL, y + 160, 300)
-    for net in ("pb", "en"):
+    for net in ("pb", "en", "nb"):
         vertical(cell, "met2", DAC_PADS[net], RAIL, DAC_TRACK_Y[net], 300)
         via_stack(cell, DAC_PADS[net], DAC_TRACK_Y[net], "met2", "met3")
         landings[net].append(DAC_PADS[net])
+
+
+def draw_boost(cell, landings):
+    """XMinj: five pbd fingers as the DAC units, between the lower tracks and the array."""
+    y = 24000
+    boost = mos_row(cell, 29900, y, "pfet_01v8", 1, 5, ["vdd"] + ["pbd"] * 5 + ["nb"],
+                    ["vdd", "vdd", "nb", "vdd", "nb", "vdd", "nb", "nb"],
+                    {"pbd": "bottom", "vdd": "top", "nb": "top"})
+
+    # Sources up to the dummy row's vdd bus
+    for i in (0, 1, 3, 5):
+        vertical(cell, "met1", column(boost, i), y + 500, DAC_ARRAY_Y + 200, 230)
+
+    # Drains to the nb track
+    drains = [column(boost, i) for i in (2, 4, 6, 7)]
+    for x in drains:
+        via_stack(cell, x, y + 500, "met1", "met2")
+    horizontal(cell, "met2", drains[0], drains[-1], y + 500, 300)
+    vertical(cell, "met2", drains[0], DAC_TRACK_Y["nb"], y + 500, 300)
+    via_stack(cell, drains[0], DAC_TRACK_Y["nb"], "met2", "met3")
+    landings["nb"].append(drains[0])
+
+    strap = boost["straps"][("pbd", "bottom")]
+    stub(cell, strap.left + 200, strap.center().y, "pbd", landings, "li1")
 
 
 def draw_slice(cell, x, name, landings):
@@ -796,9 +821,10 @@ def draw_dac_bias(layout):
     rect(cell, "nwell", 24320, DAC_PFET_Y - 180, DAC_WIDTH - 500, 8200)
 
     # Devices
-    landings = {"pb": [], "en": []}
+    landings = {"pb": [], "en": [], "nb": []}
     draw_array(cell)
     draw_bias(cell, landings)
+    draw_boost(cell, landings)
     for i, name in enumerate([f"trim{bit}" for bit in range(6)] + ["cal"]):
         draw_slice(cell, DAC_SLICE_X + DAC_SLICE_PITCH * i, name, landings)
 
