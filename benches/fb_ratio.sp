@@ -1,16 +1,17 @@
-Nosvel vga_fb feedback ratio at 18 dB
+Nosvel vga_fb feedback ratio at each tap
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/vga_fb.spice
 .options num_threads=1
 .param vdd=1.8
 
 * SUPPLY AND GAIN PINS
-* 18 dB in normal mode: g_sel3 high, cal low.
+* Normal mode, 18 dB for the first operating points. The control section then selects each
+* tap in turn.
 Vdd vdd 0 {vdd}
 Vg0 g_sel0 0 0
-Vg1 g_sel1 0 0
-Vg2 g_sel2 0 0
-Vg3 g_sel3 0 {vdd}
+Vg6 g_sel1 0 0
+Vg12 g_sel2 0 0
+Vg18 g_sel3 0 {vdd}
 Vcal cal 0 0
 
 * VIRTUAL GROUNDS
@@ -57,41 +58,51 @@ set in_xp = "$&in_xp"
 alter vinp dc = $mid
 alter vinn dc = $mid
 
-* Feedback path: both outputs stepped, inputs held
-alter voutp dc = $high
-alter voutn dc = $high
-op
-let xn_current = i(vxn)
-let xp_current = i(vxp)
-set fb_xn_high = "$&xn_current"
-set fb_xp_high = "$&xp_current"
-alter voutp dc = $low
-alter voutn dc = $low
-op
-let fb_xn = $fb_xn_high - i(vxn)
-let fb_xp = $fb_xp_high - i(vxp)
-let in_xn = $in_xn
-let in_xp = $in_xp
-
-* Ratio errors in percent; the figure is the side of larger magnitude
-let r_in_p_ohm = 2 * $step / in_xn
-let r_fb_p_ohm = 2 * $step / fb_xn
-let r_in_n_ohm = 2 * $step / in_xp
-let r_fb_n_ohm = 2 * $step / fb_xp
-let error_p = 100 * (in_xn / fb_xn - 8) / 8
-let error_n = 100 * (in_xp / fb_xp - 8) / 8
-let worst = error_n
-if abs(error_p) gt abs(error_n)
-  let worst = error_p
-end
-
+let r_in_p_ohm = 2 * $step / $in_xn
+let r_in_n_ohm = 2 * $step / $in_xp
 echo "r_in_p_ohm = $&r_in_p_ohm"
-echo "r_fb_p_ohm = $&r_fb_p_ohm"
 echo "r_in_n_ohm = $&r_in_n_ohm"
-echo "r_fb_n_ohm = $&r_fb_n_ohm"
-echo "fb_ratio_error_p = $&error_p"
-echo "fb_ratio_error_n = $&error_n"
-echo "fb_ratio_error_18db = $&worst"
+let supply = 2 * $mid
+set supply = "$&supply"
+
+* Feedback path at each tap k: both outputs stepped, inputs held
+foreach gain 0 6 12 18
+  alter vg0 dc = 0
+  alter vg6 dc = 0
+  alter vg12 dc = 0
+  alter vg18 dc = 0
+  alter vg{$gain} dc = $supply
+  alter voutp dc = $high
+  alter voutn dc = $high
+  op
+  let xn_current = i(vxn)
+  let xp_current = i(vxp)
+  set fb_xn_high = "$&xn_current"
+  set fb_xp_high = "$&xp_current"
+  alter voutp dc = $low
+  alter voutn dc = $low
+  op
+  let fb_xn = $fb_xn_high - i(vxn)
+  let fb_xp = $fb_xp_high - i(vxp)
+  alter voutp dc = $mid
+  alter voutn dc = $mid
+
+* Ratio error against k in percent, the side of larger magnitude as the figure
+  let tap = 2^($gain / 6)
+  let r_fb_p_ohm = 2 * $step / fb_xn
+  let r_fb_n_ohm = 2 * $step / fb_xp
+  let error_p = 100 * ($in_xn / fb_xn - tap) / tap
+  let error_n = 100 * ($in_xp / fb_xp - tap) / tap
+  let worst = error_n
+  if abs(error_p) gt abs(error_n)
+    let worst = error_p
+  end
+  echo "r_fb_{$gain}db_p_ohm = $&r_fb_p_ohm"
+  echo "r_fb_{$gain}db_n_ohm = $&r_fb_n_ohm"
+  echo "fb_ratio_error_{$gain}db_p = $&error_p"
+  echo "fb_ratio_error_{$gain}db_n = $&error_n"
+  echo "fb_ratio_error_{$gain}db = $&worst"
+end
 .endc
 
 .end

@@ -1,8 +1,8 @@
 .subckt vga_fb vinp vinn xp xn outp outn g_sel0 g_sel1 g_sel2 g_sel3 cal vdd vss
 
 * INPUT RESISTORS
-* Every unit is W=3 L=21.8 (2.5 kOhm, 65 um^2), so one unit has a mismatch sigma near
-* 0.26% and the 8:1 ratio stays below 0.3%.
+* Every unit is W=3 L=21.8 (2.5 kOhm, 65 um^2). Its mismatch sigma is near 0.29%, from the
+* body (0.24% of the unit) and the head (0.16%), and the 8:1 ratio has a sigma near 0.31%.
 XRinp vinp ap vss sky130_fd_pr__res_high_po w=3 l=21.8 ; R_in, one unit
 XRinn vinn an vss sky130_fd_pr__res_high_po w=3 l=21.8
 

@@ -262,7 +262,7 @@ met3 tracks below them joins the nets that they share.
 
 Each cell has a configuration of its own (signoff/vga_core.toml, vga_fb.toml, vcm_ref.toml,
 sa_comp.toml) with zero errors in Magic's full rules and in the kit's KLayout deck (antenna rules
-not run), a netgen match and one row on that cell alone at tt, ss_cold and ff_hot. Dummy
+not run), a netgen match and one row on that cell alone at tt, ss_cold, ss_hot and ff_hot. Dummy
 transistors are drawn with drain, gate and source on one net, so LVS drops them; dummy resistor
 segments are shorted to vss. Every cell is extracted with capacitance only, except vga_fb in its
 own configuration: there the wire resistance is extracted too, because it adds straight to the
@@ -341,6 +341,14 @@ Outside CI:
   of the input CM range (0.76 and 0.86 V), and at most 196.4 Ohm from 0.6 to 1.0 V. The 18 dB
   tap switch reads 8.01 times R_on,in. Until this date the bench stepped 50 mV and read 65.0 Ohm
   at 0.81 V by interpolation (doc/notes/switch_ron.md).
+- Cell configurations with ss_hot (`signoff run` of signoff/vga_fb.toml, sa_comp.toml and
+  vcm_ref.toml, 2026-12-25, SIGNOFF PASS each): fb_ratio_error_18db +0.068 %,
+  comparator_decide_ns 4.66 ns and vcm_error_mv +2.18 mV at ss_hot. None of these is a new
+  worst case. signoff/vga_core.toml has not been run with ss_hot. The
+  fb_ratio bench prints the other taps too (0 dB +1.30 % at ff_hot, doc/notes/vga_fb_layout.md).
+- Resistor unit mismatch (plain ngspice, kit spinit in the run folder, tt with mismatch,
+  seeds 1 to 40, 100 single units and 50 8:1 pairs a seed, 2026-12-25): sigma 0.292 % a unit
+  and 0.302 % a ratio, against 0.29 % and 0.31 % from the kit's body and head terms.
 - Block benches (`make blocks`, schematic, tt, kit spinit in the run folder, 2026-12-25): the
   comparator decides in 2.04 ns and kicks 13.1 mV back onto its inputs. vcm_ref sits 2.36 mV
   above VDD/2 by design and settles in 204.6 ns with 170 fF of CMFB gates on vcm.

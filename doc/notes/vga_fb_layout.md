@@ -61,13 +61,33 @@ path counts eight times against the string (see vga_fb_wire_resistance.md).
 | LVS | unique match |
 | fb_ratio_error_18db, tt | +0.079 % |
 | fb_ratio_error_18db, ss_cold | +0.070 % |
+| fb_ratio_error_18db, ss_hot | +0.068 % |
 | fb_ratio_error_18db, ff_hot | +0.090 % |
 
-The worse side is n in every corner, because the fn8 track runs about 150 um from the left end
-of the array to its switch, against 50 um for fp8.
+At 18 dB the worse side is n in every corner, because the fn8 track runs about 150 um from the
+left end of the array to its switch, against 50 um for fp8.
 The bench holds xp and xn at VDD/2, steps the inputs and then the outputs by 4 mV about VDD/2,
 and takes the ratio of the current changes. Setting 12 dB in place of 18 dB reads -49.9 %, and
 100 Ohm added in series with outp moves the p side by +0.495 %, as expected from 8 x 2.53 kOhm.
+
+The bench repeats the output step at every tap k and prints the error of each side's ratio
+against k and the worse of the two. Only 18 dB has a row in signoff/vga_fb.toml, and the table
+gives the worse side:
+
+| tap | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 0 dB (k = 1) | +1.151 % | +1.036 % | +0.967 % | +1.297 % |
+| 6 dB (k = 2) | +0.590 % | +0.531 % | +0.496 % | +0.666 % |
+| 12 dB (k = 4) | +0.330 % | +0.296 % | +0.279 % | +0.373 % |
+| 18 dB (k = 8) | +0.079 % | +0.070 % | +0.068 % | +0.090 % |
+
+At tt the extracted input path reads 18 Ohm above the schematic's 2509.7 Ohm, and the path to
+tap 8 reads 148 Ohm above, close to eight times as much. The path to tap 1 reads 47 Ohm above,
+so the 1:1 ratio is 1.2 % high, and p is the worse side at 0 and 6 dB. At ff_hot the 0 dB error
+of +1.3 % is 0.11 dB of gain, which the gain rows of signoff/vga.toml do not see because that
+configuration extracts capacitance only. Tap 1's unit also stands 28.8 um from the input unit
+(positions 2 and 10, 17 and 9), so a gradient acts on the 1:1 ratio, which has no centroid to
+cancel it.
 
 The extracted wiring capacitance on xn is 171 fF (xp 171 fF), against the 40 fF estimate that was
 dropped from the schematic. Only 4.9 fF of it is to vss and vdd, and 20 fF is to the gate lines.
