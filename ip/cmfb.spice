@@ -12,8 +12,8 @@ XCsn outn vocm sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 * loop rang.
 XMc1 vctrl vocm tcm vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=80 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 ; LVT and wide, keeps the tail 0.2 V above vss cold
 XMc2 dcm vcm tcm vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=80 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
-XMc3 tcm nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; 50 uA, 5 units
-XMc4 vctrl vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=30 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74 ; 25 uA in three CMFB-load fingers, LVT for headroom cold
+XMc3 tcm nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; 59 uA, 5 units
+XMc4 vctrl vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=30 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74 ; 30 uA in three CMFB-load fingers, LVT for headroom cold
 XMc5 dcm dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=30 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74 ; matches the drain of XMc2
 XMcoff vctrl en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -21,8 +21,8 @@ XMcoff vctrl en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.
 * With the outputs near vss the input pair can starve below the fixed load half and hold
 * the stage-1 outputs at vdd. Pull them down until the output CM passes about one VT.
 XMs1 st vocm vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; detector, trips near VT
-XMs2 st pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA pull-up, a twentieth of a load finger
+XMs2 st pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.6 uA pull-up, a twentieth of a load finger
 XMs3 st en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMs4 o1p st vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; outruns 100 uA of load
+XMs4 o1p st vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; outruns the 142 uA of a stage-1 load
 XMs5 o1n st vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends cmfb

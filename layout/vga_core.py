@@ -144,10 +144,10 @@ def draw_ota(layout):
                    {"pb": "bottom"})
     columns = ["vdd", "vdd"]
     gates = ["vdd"]
-    for part in "ABBAABBAABBA":
+    for part in "ABBAABBA":
         columns += [{"A": "outp", "B": "outn"}[part], "vdd"]
         gates += [{"A": "o1p", "B": "o1n"}[part]] * 2
-    drivers = mos_row(cell, 86000, base, "pfet_01v8_lvt", 20, 1, gates + ["vdd"], columns + ["vdd"],
+    drivers = mos_row(cell, 86000, base, "pfet_01v8_lvt", 20, 0.6, gates + ["vdd"], columns + ["vdd"],
                       {"o1p": "top", "o1n": "bottom", "vdd": "top"})
     assert feed["columns"][1]["x"] == vcas
 
@@ -156,8 +156,8 @@ def draw_ota(layout):
         via_stack(cell, x, base + 2000, "met1", "met2")
     bus(cell, [loads], "o1p", base + 6000, [OTA_PINS["o1p"]])
     bus(cell, [loads], "o1n", base + 10000, [OTA_PINS["o1n"]])
-    bus(cell, [drivers], "outp", base + 14000)
-    bus(cell, [drivers], "outn", base + 18000)
+    bus(cell, [drivers], "outp", base + 14000, [OTA_PINS["outp"]])
+    bus(cell, [drivers], "outn", base + 18000, [OTA_PINS["outn"]])
     bar_via(cell, gate_bar(cell, [loads, feed], "pb", "bottom"), OTA_PINS["pb"], base - 900, "met3")
     via_stack(cell, vcas, base + 4000, "met1", "met3")
     riser(cell, vcas, low + 1000, base + 4000)
@@ -212,7 +212,7 @@ def draw_ota(layout):
     levels = {"outp": 106100, "czp": 106900, "czn": 107700, "outn": 108500}
     for y, order, top_offset, bottom_offset in rows:
         for left, side in zip(lefts, order):
-            cap = mim_cap(cell, left, y, 27.4, 27.4)
+            cap = mim_cap(cell, left, y, 26, 26)
             plate, edge = ("czp", "outp") if side == "p" else ("czn", "outn")
             for offset, net in ((top_offset, plate), (bottom_offset, edge)):
                 x, level = left + offset, levels[net]
