@@ -58,7 +58,7 @@ blocks:
 
 # Each bench of the crossings at each of its corners, one run at a time; a failed run is
 # printed and the next one goes on.
-CROSSINGS := cal sfdr stb startup headroom
+CROSSINGS := cal sfdr stb startup startup_recovery headroom
 crossings: cosim gds $(VENV)/bin/pytest
 	@for bench in $(CROSSINGS); do for corner in sf_cold fs_cold ff_low_hot; do \
 	  PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/crossings.toml $$bench \

@@ -1,4 +1,4 @@
-Nosvel VGA output common-mode start-up from enable
+Nosvel VGA output common-mode start-up from enable, at 0 dB and in calibration mode
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../ip/ota.spice
@@ -11,13 +11,13 @@ Nosvel VGA output common-mode start-up from enable
 .include ../ip/sa_comp.spice
 .include ../ip/vga.spice
 .param vdd=1.8
-.options num_threads=1
+* KLU gives the default solver's figures to the printed digits in about 60% of its time.
+.options num_threads=1 klu
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Ib0 vdd ib0 10u
 Ibc vdd ibc 10u
-Ibr vdd ibr 10u
 
 * ENABLE
 * The operating point is solved with en low and both outputs discharged, en rises at 100 ns.
@@ -27,44 +27,35 @@ Xben en_r 0 0 vdig vdig en sky130_fd_sc_hd__buf_2
 Vdig vdig 0 {vdd}
 
 * INPUTS
-* The 0 dB and calibration cases see the mixer at VDD/2. In the recovery case the mixer
-* is still at 0 V when the VGA is enabled and reaches VDD/2 between 1.5 and 2 us.
+* Both cases see the mixer at VDD/2. The recovery from a dead mixer is its own bench,
+* startup_recovery.sp, so that the two run side by side.
 Vsp sp 0 {vdd/2}
 Vsn sn 0 {vdd/2}
-Vlow sl 0 PWL(0 0 1.5u 0 2u {vdd/2})
 R0p sp i0p 50
 R0n sn i0n 50
 Rcp sp icp 50
 Rcn sn icn 50
-Rrp sl irp 50
-Rrn sl irn 50
 
 * VGA AT 0 DB
 X0 i0p i0n o0p o0n ib0 en vdd 0 0 0 0 0 0 0 0 0 vdd 0 c0 vdd 0 vga
 * VGA IN CALIBRATION MODE
 Xc icp icn ocp ocn ibc en 0 0 0 vdd vdd 0 0 0 0 0 vdd 0 cc vdd 0 vga
-* VGA AT 0 DB, RECOVERY FROM A DEAD MIXER
-Xr irp irn orp orn ibr en vdd 0 0 0 0 0 0 0 0 0 vdd 0 cr vdd 0 vga
 C0p o0p 0 2p
 C0n o0n 0 2p
 Ccp ocp 0 2p
 Ccn ocn 0 2p
-Crp orp 0 2p
-Crn orn 0 2p
-.ic v(o0p)=0 v(o0n)=0 v(ocp)=0 v(ocn)=0 v(orp)=0 v(orn)=0
+.ic v(o0p)=0 v(o0n)=0 v(ocp)=0 v(ocn)=0
 
 .control
-save v(o0p) v(o0n) v(ocp) v(ocn) v(orp) v(orn) v(en) v(vdd)
+save v(o0p) v(o0n) v(ocp) v(ocn) v(en) v(vdd)
 tran 1n 4u
 let vsupply = v(vdd)[0]
 let vhalf = vsupply / 2
 let cm0 = (v(o0p) + v(o0n)) / 2
 let cmc = (v(ocp) + v(ocn)) / 2
-let cmr = (v(orp) + v(orn)) / 2
 meas tran t_en when v(en)=$&vhalf rise=1
 meas tran final0 avg cm0 from=3.5u to=4u
 meas tran finalc avg cmc from=3.5u to=4u
-meas tran finalr avg cmr from=3.5u to=4u
 let err0 = abs(cm0 - final0)
 let errc = abs(cmc - finalc)
 meas tran t0 when err0=5m cross=last
@@ -80,15 +71,11 @@ let final_errorc_mv = abs(finalc - vhalf) * 1000
 if final_errorc_mv > final_error_mv
   let final_error_mv = final_errorc_mv
 end
-let recover_error_mv = abs(finalr - vhalf) * 1000
-let recover_0db = recover_error_mv lt 50
 echo "final_cm_error_mv = $&final_error_mv"
 echo "settle_0db_us = $&settle0_us"
 echo "settle_cal_us = $&settlec_us"
 if final_error_mv lt 50
   echo "cm_settle_us = $&cm_settle_us"
 end
-echo "recover_cm_error_mv = $&recover_error_mv"
-echo "recover_0db = $&recover_0db"
 .endc
 .end

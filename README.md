@@ -70,7 +70,8 @@ sa_comp) run from their layouts, extracted by Magic with capacitance only: 43 of
 and 3 of 3 faults. Worst value over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
 high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), unless the row names fewer. In the
 source column, "extracted" means the figure comes from the netlist of the four extracted cells.
-signoff prints "met on the schematic" for the rows of the cal and startup benches, because
+signoff prints "met on the schematic" for the rows of the cal and startup benches (startup and
+startup_recovery), because
 those benches pass the logic's outputs through the kit's sky130_fd_sc_hd buffers, which it
 counts as cells without a layout. The VGA's own cells are extracted in those runs too.
 
@@ -125,9 +126,11 @@ Project rows, same run (signoff/vga.toml unless named):
 | comparator_decide_ns (sa_comp.toml) | cmp_clk rising to a valid cmp, 1 mV at the output CM | <= 20 ns | 5.27 ns (ss_cold) | met | extracted sa_comp alone |
 | vcm_error_mv (vcm_ref.toml) | vcm less VDD/2 | +-5 mV | +2.71 mV (ff_hot) | met | extracted vcm_ref alone |
 
-The stb bench steps all four gains at 0 Ohm, 2.5 kOhm and 1 MOhm a side. In the same run the
-worst gain was 0 dB at every corner and source; 18 dB with an open input is shown beside it
-(phase margins in degrees):
+The stb bench steps all four gains at 0 Ohm, 2.5 kOhm and 1 MOhm a side, for the differential
+loop and for the CM loop of its copy from the core's cells, and prints the differential loop's
+gain margin in each case; in the run above it still read the CM loop at 0 dB and 0 Ohm alone,
+and no gain margin. In that run the worst gain of the differential loop was 0 dB at every corner
+and source; 18 dB with an open input is shown beside it (phase margins in degrees):
 
 | corner | 0 Ohm | 2.5 kOhm | open | 18 dB open | CM step overshoot, 0 Ohm / open | CM step settling to 1%, 0 Ohm / open |
 |---|---|---|---|---|---|---|
@@ -273,7 +276,8 @@ are the drawn ones. `make doc/CELL_layout.png` redraws a picture with layout/plo
 
 ## Crossings
 
-The five benches of `make crossings` (cal, sfdr, stb, startup, headroom) were run through
+The five benches that `make crossings` then had (cal, sfdr, stb, headroom, and startup, which
+still carried the recovery case of startup_recovery) were run through
 `signoff sim signoff/crossings.toml BENCH --corner CORNER --samples 0`, the target's own
 command, with the three corners side by side (outside CI, 2026-12-25, all four cells from their
 extracted layouts, as in the results table). The corners are sf and fs with 1.62 V and -40 C
@@ -331,7 +335,7 @@ Outside CI:
 
     make switch   # R_on of the input switch against node voltage, ss, 1.62 V, -40 C
     make blocks   # the comparator and vcm_ref block benches
-    make crossings  # cal, sfdr, stb, startup and headroom at sf and fs, 1.62 V, -40 C and ff, 1.62 V, 85 C
+    make crossings  # cal, sfdr, stb, startup, startup_recovery and headroom at sf and fs, 1.62 V, -40 C and ff, 1.62 V, 85 C
     make plots    # the datasheet's curves in doc/ from build/signoff/vga/spec (installs matplotlib in build/venv)
 
 ## Records
@@ -373,7 +377,7 @@ Outside CI:
 | layout/ | devices.py, the layer table and device primitives; vga_core.py, vga_fb.py, vcm_ref.py and sa_comp.py, one script a cell (klayout.db); plot_layout.py, the pictures in doc/ |
 | rtl/ | vga_cal and its d_cosim wrapper, logic and reset benches, Makefile |
 | flow/ | ORFS configuration, SDC and post-CTS repair of vga_cal, run_flow.sh and figures.tcl |
-| benches/ | ngspice decks: ac, stb, startup, cal, sfdr, noise, trim, headroom, ol_gain, switch, block benches; model/, the model bench's block decks |
+| benches/ | ngspice decks: ac, stb, startup, startup_recovery, cal, sfdr, noise, trim, headroom, ol_gain, switch, block benches; model/, the model bench's block decks |
 | nosvel/ | spectrum.py: SFDR, HD2, HD3, THD, SNR, SINAD, ENOB of a coherent record; model.py, the VGA model; model_bench.py, its bench |
 | tests/ | pytest cases of the spectrum code and the model, their inputs and generators, planted faults (circuit, layout and logic) |
 | signoff/ | vga.toml, one configuration a drawn cell (vga_core.toml, vga_fb.toml, vcm_ref.toml, sa_comp.toml), crossings.toml (outside CI), the specification's vga.limits.toml (unchanged copy), pending |
