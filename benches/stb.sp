@@ -264,7 +264,8 @@ alter vg18 dc = 0
 * The output CM jumps at once and the loop pulls it back, so the overshoot is the swing past
 * the final value and the 1% band is 1% of the peak deviation, both against that deviation.
 * Once from the mixer and once with it off. Steps of at most 1 ns, against a CM crossover of
-* 4 to 6 MHz, give the figures of 0.1 ns steps to within 1% (ff_hot, ss_hot).
+* 4 to 6 MHz, give the figures of 0.1 ns steps to within 1.4% (the peak, 1% higher at ff_hot
+* and ss_hot, 1.4% at sf_cold) in a tenth of the time.
 set index = 0
 foreach rs 1m 1meg
   let index = $index + 1

@@ -309,7 +309,8 @@ at 1.2 pF, 0 dB with an open input had 54.3 degrees at sf_cold; at 1.0 pF it has
 (doc/notes/source_impedance_margin.md). The kit's models scale each corner's threshold shift
 with the instance's whole W, so a schematic line with nf fingers reads differently from the
 extracted fingers away from tt (doc/notes/finger_width_corners.md). At sf_cold every operating
-point of the stb deck needs ngspice's source stepping, so that run takes about ten minutes.
+point of the stb deck needs ngspice's source stepping, so that run took about ten minutes, and
+still takes about nine: there its 24 operating points, not the sweeps, set the time.
 
 ## Set-up and use
 
@@ -326,10 +327,14 @@ kit under $PDK_ROOT, OpenROAD-flow-scripts under $FLOW_HOME with OpenROAD and Yo
 is signed off. Today every configuration in signoff/ ends SIGNOFF PASS.
 
 What is not met or not built yet is in signoff/pending, which `make test` prints. A whole
-`make test` takes about 26 minutes on 8 cores: the spec items of signoff/vga.toml 21.5 minutes,
-with the 63 calibration runs the largest part, then the three stb runs (about 6 minutes each,
-24 loop analyses and two CM steps) and the startup runs (4 minutes each), its three faults
-3 minutes, and the four cell configurations about 2 minutes together.
+`make test` took about 26 minutes on 8 cores with three corners: the spec items of
+signoff/vga.toml 21.5 minutes, with the 63 calibration runs the largest part, then the three stb
+runs (about 6 minutes each) and the startup runs (4 minutes each), its three faults 3 minutes,
+and the four cell configurations about 2 minutes together. Since then an stb run takes about
+1 minute at tt, ss_cold, ss_hot and ff_hot (24 pairs of sweeps that break both loops at once,
+two CM steps, KLU), and startup and startup_recovery run side by side in about 3 and 1.6 minutes
+at ss_cold, ss_hot and ff_hot (2026-12-25); the whole run has not been timed again with the
+fourth corner.
 
 Outside CI:
 
