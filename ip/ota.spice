@@ -29,8 +29,8 @@ XM10 outp nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=160 nf=40 ad=46.4 as=46.4 pd=
 XM11 outn nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=160 nf=40 ad=46.4 as=46.4 pd=343.2 ps=343.2
 
 * MILLER COMPENSATION
-XRzp o1p czp vss sky130_fd_pr__res_high_po w=2 l=4.5 ; nulling resistor, zero below the second pole for the lead of a feedback factor near 1
-XRzn o1n czn vss sky130_fd_pr__res_high_po w=2 l=4.5
+XRzp o1p czp vss sky130_fd_pr__res_high_po w=2 l=4.25 ; nulling resistor, zero below the second pole for the lead of a feedback factor near 1
+XRzn o1n czn vss sky130_fd_pr__res_high_po w=2 l=4.25
 XCp1 czp outp sky130_fd_pr__cap_mim_m3_1 W=26 L=26 ; four 1.35 pF plates make Cc = 5.4 pF
 XCp2 czp outp sky130_fd_pr__cap_mim_m3_1 W=26 L=26
 XCp3 czp outp sky130_fd_pr__cap_mim_m3_1 W=26 L=26

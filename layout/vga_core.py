@@ -184,7 +184,7 @@ def draw_ota(layout):
     riser(cell, OTA_PINS["vctrl"], OTA_PIN_VIA, 64180)
 
     # NULLING RESISTORS
-    resistors = [res_high_po(cell, x, 64500, 2, 4.5) for x in (57100, 59700, 62300, 64900)]
+    resistors = [res_high_po(cell, x, 64500, 2, 4.25) for x in (57100, 59700, 62300, 64900)]
     fill(cell, "rpm", resistors[0]["box"] + resistors[3]["box"])
     # Dummy segments are shorted to vss so that LVS drops them.
     for dummy in (resistors[0], resistors[3]):
