@@ -98,8 +98,8 @@ Later cases
      - A start-up device in the CMFB block pulls the stage-1 outputs down while the sensed
        output CM is below about one VT, and is off in normal operation.
      - ``startup`` at every corner, from discharged outputs at 0 dB and in calibration mode,
-       and a 0 dB VGA whose mixer rises from 0 V (``recover_0db``, held by the project row
-       ``startup_recovery``).
+       and ``startup_recovery``, a 0 dB VGA whose mixer rises from 0 V (``recover_0db``, held
+       by the project row ``startup_recovery``).
    * - 10
      - With rst_n released and en raised later, a search that ignores en finishes with the
        OTA off and leaves the code at a rail.

@@ -17,3 +17,7 @@ On the extracted core (`signoff sim signoff/vga.toml headroom`, 2026-12-25) the 
 Since vcm was set 2.5 mV above VDD/2 (doc/notes/calibration_tail_headroom.md), the CI run of
 2026-12-25 on the four extracted cells gives -0.14 to +4.91 mV over tt, ss_cold and ff_hot
 (row output_cm_error).
+
+Since every NMOS mirror runs 1.185 times ibias (doc/notes/hot_bandwidth.md), each term of this
+balance scales together: 142 uA a side, 83 uA in the fixed half, about 24 uA from the DAC and
+30 uA in the CMFB diodes. The output CM error at the three corners is in the README.

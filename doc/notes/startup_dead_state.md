@@ -6,10 +6,11 @@ turns off. With the start-up pull-downs removed from a copy of the design, every
 startup bench stayed at 0 to 40 mV, at 0 dB with the mixer at VDD/2, in calibration mode, and
 with the mixer rising from 0 V.
 
-The CMFB block has a start-up device. An NMOS detector on the sensed output CM against a 0.5 uA
+The CMFB block has a start-up device. An NMOS detector on the sensed output CM against a 0.6 uA
 pull-up holds node st high while the output CM is below about one VT, and st turns on two
 pull-downs on the stage-1 outputs. In normal operation st sits near 20 mV. The startup bench
-now starts every VGA from discharged outputs and prints `recover_0db`.
+now starts every VGA from discharged outputs, and its recovery case, which prints
+`recover_0db`, runs as benches/startup_recovery.sp.
 
 The stb bench met the same two states: at ss_cold its operating point did not converge
 directly and ngspice fell back to a transient operating point, which may settle in either. A
