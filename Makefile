@@ -34,10 +34,20 @@ $(VENV)/bin/pytest:
 pytest: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
 
+# vga.toml runs beside the cell configurations, which run one after another and fill the cores
+# that vga.toml leaves idle between its benches; each log is printed whole once all have ended.
 # The sfdr post runs python3 from the environment, which holds numpy.
+MAIN_CONFIG := signoff/vga.toml
+run_config = PATH=$(abspath $(VENV))/bin:$$PATH signoff run $(1) > build/logs/$$(basename $(1) .toml).log 2>&1; \
+  echo $$? > build/logs/$$(basename $(1) .toml).status
 signoff: cosim gds $(VENV)/bin/pytest
-	@for config in $(CONFIGS); do echo "== $$config"; \
-	  PATH=$(abspath $(VENV))/bin:$$PATH signoff run $$config || exit 1; done
+	@rm -rf build/logs && mkdir -p build/logs
+	@( $(call run_config,$(MAIN_CONFIG)) ) & \
+	( for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do $(call run_config,$$config); done ) & \
+	wait
+	@failed=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  echo "== $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || failed=1; done; exit $$failed
 
 test: pytest signoff
 	@cat signoff/pending
@@ -56,13 +66,18 @@ blocks:
 	cd build/blocks && ngspice -b ../../benches/sa_comp.sp | grep ' = '
 	cd build/blocks && ngspice -b ../../benches/vcm_ref.sp | grep ' = '
 
-# Each bench of the crossings at each of its corners, one run at a time; a failed run is
-# printed and the next one goes on.
+# Each bench of the crossings at each of its corners, one run at a time, and the headroom at
+# both edges of the input CM range; a failed run is printed and the next one goes on.
 CROSSINGS := cal sfdr stb startup startup_recovery headroom
+CROSSING_CORNERS := sf_cold fs_cold ff_low_hot ff_cold
 crossings: cosim gds $(VENV)/bin/pytest
-	@for bench in $(CROSSINGS); do for corner in sf_cold fs_cold ff_low_hot; do \
+	@for bench in $(CROSSINGS); do for corner in $(CROSSING_CORNERS); do \
 	  PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/crossings.toml $$bench \
 	    --corner $$corner --samples 0 2>&1 | grep "^$$bench " || echo "$$bench $$corner: no figures"; \
+	done; done
+	@for shift in -0.05 0.05; do for corner in $(CROSSING_CORNERS); do \
+	  signoff sim signoff/crossings.toml headroom --corner $$corner --samples 0 --at cm_shift=$$shift \
+	    2>&1 | grep "^headroom " || echo "headroom $$corner cm_shift=$$shift: no figures"; \
 	done; done
 
 # Datasheet curves in doc/, from the runs of the last sign-off.

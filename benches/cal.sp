@@ -81,9 +81,9 @@ Cn voutn 0 2p
 
 .control
 save v(vdd) v(voutp) v(voutn) i(vdd) v(clk) v(rst_n) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-* TMAX is raised from the 1 ns that tstep implies to 5 ns for speed. The edges of the sources
+* TMAX is raised from the 1 ns that tstep implies to 20 ns for speed. The edges of the sources
 * and bridges still force their own time points.
-tran 1n 8.4u 0 5n
+tran 1n 8.4u 0 20n
 let vsupply = v(vdd)[0]
 let vhalf = vsupply / 2
 let vdiff = v(voutp) - v(voutn)

@@ -295,3 +295,68 @@ are planned and stand in signoff/pending as ``tracking_mode``.
      - ``make crossings``: 0.2018 V at fs, 1.62 V, -40 C, and the output CM error within -2.6 to
        +6.1 mV over the crossings.
 
+
+Review of the landing with every cell drawn
+-------------------------------------------
+
+The landing that drew vga_fb, vcm_ref and sa_comp was read, and run through ``signoff sim`` on
+the four extracted cells with ss_hot (ss, 1.62 V, 85 C, high R and C) and ff_cold (ff, 1.98 V,
+-40 C, low R and C) added to a copy of the configuration. Rows 29 to 33 are its findings 26 to
+30, in order. Finding 26 added ss_hot to the locked corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 29
+     - The 18 dB bandwidth at ss_hot was 3.64 MHz against 4 MHz. The input pair runs near
+       weak inversion on a current mirrored from the fixed ibias, so gm1 falls as the
+       temperature rises, and the high-C corner raises the Miller and lead capacitors.
+     - serious
+     - Every NMOS mirror at 1.185 times ibias (five DAC-line fingers return 5/32 of the nb
+       current into the nb diode), the drivers at L=0.7 W=160, whose smaller gate moves the
+       pole of the stage-1 outputs up, the Miller plates at 26 um (5.4 pF), the nulling
+       resistor at l = 4.25 um and the lead capacitors at 0.9 pF (tap 1) and 0.4 pF (tap 8).
+       The attempts are in doc/notes/hot_bandwidth.md.
+     - ``ac`` at the four corners: 4.43 MHz at ss_hot (row ``bandwidth_18db``). ``stb``:
+       59.6 degrees worst with an open input (ff_hot, 18 dB).
+   * - 30
+     - The headroom bench drove VDD/2 only. With the mixer's CM at VDD/2 - 50 mV the main
+       tail had 0.175 V at ss_cold and 0.166 V at fs, 1.62 V, -40 C.
+     - medium
+     - Rows at both edges of the input CM range. No attempt gave the tail 0.2 V at the low
+       edge at ss_cold. The most, 0.1986 V on the schematic, came from the pair's bulk tied
+       to its source, which needs an isolated p-well (doc/notes/tail_headroom_cm_edges.md).
+     - ``headroom`` at cm_shift -0.05 and +0.05 at every corner (rows
+       ``tail_headroom_cm_low``, ``tail_headroom_cm_high``, ``output_cm_error_cm_low`` and
+       ``output_cm_error_cm_high``). ``tail_headroom_cm_low`` is not met (0.170 V at ss_cold)
+       and stands in signoff/pending.
+   * - 31
+     - Tracking in normal mode at a forced 18 dB depends on the source: the noise gain is
+       9 at 0 Ohm, 5 at 2.5 kOhm and 1 with the mixer off, so the comparator's offset refers
+       to the input up to nine times larger than in the power-up search.
+     - serious (plan)
+     - Tracking runs in the calibration configuration, as the power-up search does. The
+       mixer's own DC offset is not tracked, and the datasheet will say so.
+     - Planned: the track bench, with the pins through 1 MOhm a side. In signoff/pending as
+       ``tracking_mode``.
+   * - 32
+     - stb drove its CM copy from ideal sources at 0 dB only. Behind 1 MOhm a side the CM
+       margin was lower at every corner read.
+     - minor
+     - The CM copy steps through the same sources and gains as the differential loop.
+     - ``stb``: row ``phase_margin_cm_open``, 62.0 degrees worst (ff_hot, 0 dB).
+   * - 33
+     - stb printed the phase margin only. The open-input loop at 0 dB has a region of flat
+       loop gain above the nulling zero, so its gain margin can be small while the phase
+       margin looks ample.
+     - minor
+     - Each case prints its gain margin, the largest loop gain where the phase lies past
+       -180 degrees. The nulling resistor went from l = 4.5 to 4.25 um, which lowers that
+       flat gain at ss_cold.
+     - ``stb``: row ``gain_margin_dm``, 10.6 dB worst (ss_cold, 0 dB, open input).

@@ -23,8 +23,8 @@ XM6 o1p vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=30 nf=3 ad=8.7 as=8.7 pd
 XM7 o1n vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=30 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74
 
 * SECOND STAGE
-XM8 outp o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.6 W=160 nf=8 ad=46.4 as=46.4 pd=324.64 ps=324.64 ; 474 uA, short so that the stage-1 outputs carry little gate capacitance
-XM9 outn o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.6 W=160 nf=8 ad=46.4 as=46.4 pd=324.64 ps=324.64
+XM8 outp o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.7 W=160 nf=8 ad=46.4 as=46.4 pd=324.64 ps=324.64 ; 474 uA, short so that the stage-1 outputs carry little gate capacitance
+XM9 outn o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.7 W=160 nf=8 ad=46.4 as=46.4 pd=324.64 ps=324.64
 XM10 outp nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=160 nf=40 ad=46.4 as=46.4 pd=343.2 ps=343.2 ; 474 uA, 40 units
 XM11 outn nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=160 nf=40 ad=46.4 as=46.4 pd=343.2 ps=343.2
 

@@ -147,7 +147,7 @@ def draw_ota(layout):
     for part in "ABBAABBA":
         columns += [{"A": "outp", "B": "outn"}[part], "vdd"]
         gates += [{"A": "o1p", "B": "o1n"}[part]] * 2
-    drivers = mos_row(cell, 86000, base, "pfet_01v8_lvt", 20, 0.6, gates + ["vdd"], columns + ["vdd"],
+    drivers = mos_row(cell, 86000, base, "pfet_01v8_lvt", 20, 0.7, gates + ["vdd"], columns + ["vdd"],
                       {"o1p": "top", "o1n": "bottom", "vdd": "top"})
     assert feed["columns"][1]["x"] == vcas
 

@@ -9,8 +9,15 @@ first stage of the OTA. In simulation the logic runs inside ngspice through d_co
 All four analog cells are drawn, each by its own short klayout.db script in layout/ (vga_core,
 vga_fb, vcm_ref, sa_comp), and every bench runs on their extracted netlists. A Python model
 (nosvel/model.py) takes its parameters from block runs made at the same corner, gives 4096-point
-spectra and a 1000-sample calibration yield, and is held to the transistors on SFDR. vga_cal goes through the stock OpenROAD flow. The datasheet
-is doc/datasheet.md.
+spectra and a 1000-sample calibration yield, and is held to the transistors on SFDR. vga_cal goes
+through the stock OpenROAD flow. The datasheet is doc/datasheet.md.
+
+On a fresh machine of this kind, two commands from the project's root do all the set-up:
+
+    make cal    # builds the d_cosim library and the GDS, then calibrates at tt and prints residual_mv and code (about 100 s)
+    make test   # what CI runs: pytest, then signoff run on every configuration in signoff/
+
+The section on set-up and use below lists the tools that they need.
 
 ## Block diagram
 

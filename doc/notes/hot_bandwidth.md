@@ -28,9 +28,22 @@ ss_hot and 61.2 deg at ff_hot (0 dB, 1 MOhm a side), against 3.64 MHz and 57.1 d
 4. The second stage's gate on the stage-1 outputs. With R_z, that capacitance sets the pole
    that the flat gain of attempt 2 runs into. The drivers at L=0.6 W=160 in place of L=1 W=240
    (the same 474 uA) took ff_hot from 60.7 to 66.0 deg and ss_cold from 63.2 to 87 deg
-   (schematic). L=0.7 gave 62.9 deg at ff_hot and 62.7 dB of open-loop gain, against 66.0 deg
-   and 61.0 dB at L=0.6; we took L=0.6. The margin paid for a smaller Miller capacitor,
-   plates of 26 um (5.4 pF).
+   (schematic). The margin paid for a smaller Miller capacitor, plates of 26 um (5.4 pF).
+5. The gain margin. stb now prints it, and at ss_cold the open-input loop at 0 dB had 10.1 dB
+   (extracted), set by the same flat loop gain. R_z at l = 4.25 um gave 10.6 dB.
+6. The drivers' length against the model. With L=0.6 the first CI run gave a model less
+   transistor SFDR of -3.40 dB at ff_hot, outside the +-3 dB of model_sfdr_agreement: the
+   model's stage-2 term (-92.9 dBc) sits above the transistors' -96.7 dBc. Extracted runs at
+   ff_hot (model, stb) and ss_cold (stb) gave:
+
+   | drivers | model less transistors, ff_hot | open-input margin, ff_hot | gain margin, ss_cold | bandwidth, ss_hot |
+   |---|---|---|---|---|
+   | L=0.6 | -3.40 dB | 59.6 deg | 10.6 dB | 4.43 MHz |
+   | L=0.7 | -2.51 dB | 56.7 deg | 10.7 dB | 4.46 MHz |
+   | L=0.8 | -1.90 dB | 53.7 deg | 10.7 dB | 4.48 MHz |
+
+   We took L=0.7, the only length that meets every row. Its open-loop gain at ff_hot is
+   62.8 dB.
 
 A bias whose current follows absolute temperature was considered and not built. A
 constant-gm reference sets gm1 by a res_high_po resistor, so gm1 would fall by the resistor's
@@ -44,18 +57,17 @@ resistor needs a reference that the kit's devices do not give.
   the nb current into the nb diode, so I_nb = ibias / (1 - 5/32) = 11.85 uA for a 10 uA ibias.
   Every NMOS mirror keeps the weights of its own fingers, so the CMFB balance and the trim DAC
   follow, and no finger count changes. Supply power at tt rises from 2.13 to 2.51 mW.
-- R_z at w=2 l=4.5, the lead capacitors at 0.9 pF (tap 1) and 0.4 pF (tap 8), the drivers at
-  L=0.6 W=160 nf=8 and the Miller plates at 26 um. The core and vga_fb are redrawn, with DRC
+- R_z at w=2 l=4.25, the lead capacitors at 0.9 pF (tap 1) and 0.4 pF (tap 8), the drivers at
+  L=0.7 W=160 nf=8 and the Miller plates at 26 um. The core and vga_fb are redrawn, with DRC
   and LVS clean.
 
 ## Result
 
-Extracted (`signoff sim signoff/vga.toml ac --corner ss_hot`, `stb` at every corner,
-2026-12-25): 4.40 MHz at 18 dB, ss_hot, and 60.9 deg worst with an open input (ff_hot, 18 dB),
-61.3 deg at 0 dB there. Open-loop gain at ff_hot is 61.1 dB (`signoff sim
-signoff/vga_core.toml ol_gain`).
+The figures at the four corners, from the CI run, are in the README's results table. The aim
+of 4.4 MHz at ss_hot is reached. The aim of 60 deg with an open input is not: the worst case is
+the open-input loop at ff_hot, which the model agreement and the gain margin at ss_cold pin from
+both sides.
 
 The trim step keeps its ratio to 1/gm1, because the DAC line and the tail are boosted together.
 Its temperature dependence is unchanged, since the boost is a fixed ratio: the step and the
-drift of the calibrated offset still follow 1/gm1, that is absolute temperature. The figures
-at the four corners are in the README's results table.
+drift of the calibrated offset still follow 1/gm1, that is absolute temperature.
