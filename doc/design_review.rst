@@ -293,7 +293,8 @@ are planned and stand in signoff/pending as ``tracking_mode``.
      - vcm sits 2.5 mV above VDD/2 (the divider's lower half 0.6% long), which centres the
        output CM error over the corners and crossings (doc/notes/calibration_tail_headroom.md).
      - ``make crossings``: 0.2018 V at fs, 1.62 V, -40 C, and the output CM error within -2.6 to
-       +6.1 mV over the crossings.
+       +6.1 mV over the crossings. With the boosted bias of row 29 the tail there fell to
+       0.197 V, and signoff/pending lists it as ``crossings_tail_headroom``.
 
 
 Review of the landing with every cell drawn
@@ -322,9 +323,11 @@ the four extracted cells with ss_hot (ss, 1.62 V, 85 C, high R and C) and ff_col
        current into the nb diode), the drivers at L=0.7 W=160, whose smaller gate moves the
        pole of the stage-1 outputs up, the Miller plates at 26 um (5.4 pF), the nulling
        resistor at l = 4.25 um and the lead capacitors at 0.9 pF (tap 1) and 0.4 pF (tap 8).
+       Supply power at tt rose from 2.13 to 2.51 mW.
        The attempts are in doc/notes/hot_bandwidth.md.
-     - ``ac`` at the four corners: 4.43 MHz at ss_hot (row ``bandwidth_18db``). ``stb``:
-       59.6 degrees worst with an open input (ff_hot, 18 dB).
+     - ``ac`` at the four corners: 4.46 MHz at ss_hot (row ``bandwidth_18db``). ``stb``:
+       56.7 degrees worst with an open input (ff_hot, 0 dB). ``model``: -2.51 dB at ff_hot
+       (row ``model_sfdr_agreement``), which set the drivers' length.
    * - 30
      - The headroom bench drove VDD/2 only. With the mixer's CM at VDD/2 - 50 mV the main
        tail had 0.175 V at ss_cold and 0.166 V at fs, 1.62 V, -40 C.
@@ -350,7 +353,7 @@ the four extracted cells with ss_hot (ss, 1.62 V, 85 C, high R and C) and ff_col
        margin was lower at every corner read.
      - minor
      - The CM copy steps through the same sources and gains as the differential loop.
-     - ``stb``: row ``phase_margin_cm_open``, 62.0 degrees worst (ff_hot, 0 dB).
+     - ``stb``: row ``phase_margin_cm_open``, 60.9 degrees worst (ff_hot, 0 dB).
    * - 33
      - stb printed the phase margin only. The open-input loop at 0 dB has a region of flat
        loop gain above the nulling zero, so its gain margin can be small while the phase
@@ -359,4 +362,4 @@ the four extracted cells with ss_hot (ss, 1.62 V, 85 C, high R and C) and ff_col
      - Each case prints its gain margin, the largest loop gain where the phase lies past
        -180 degrees. The nulling resistor went from l = 4.5 to 4.25 um, which lowers that
        flat gain at ss_cold.
-     - ``stb``: row ``gain_margin_dm``, 10.6 dB worst (ss_cold, 0 dB, open input).
+     - ``stb``: row ``gain_margin_dm``, 10.7 dB worst (ss_cold, 0 dB, open input).

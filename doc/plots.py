@@ -14,14 +14,14 @@ sys.path.insert(0, ROOT)
 from nosvel import model, spectrum  # noqa: E402
 
 SIGNOFF_RUNS = os.path.join("build", "signoff", "vga", "spec")
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 CAL_SAMPLES = 20
 RESIDUAL_LIMITS_MV = (1.0, 2.0)
 DNL_LIMIT_LSB = 0.5
 
 EXTRACTED = "extracted cells (vga_core, vga_fb, vcm_ref and sa_comp from layout)"
-CORNER_STYLES = {"tt": ("-", 1.4), "ss_cold": ("--", 0.8), "ff_hot": (":", 1.0)}
-TRIM_COLOURS = {"tt": "C0", "ss_cold": "C3", "ff_hot": "C2"}
+CORNER_STYLES = {"tt": ("-", 1.4), "ss_cold": ("--", 0.8), "ss_hot": ("-.", 0.8), "ff_hot": (":", 1.0)}
+TRIM_COLOURS = {"tt": "C0", "ss_cold": "C3", "ss_hot": "C1", "ff_hot": "C2"}
 FOOTER_GREY = "0.45"
 
 # The temperature of a run is written -40 or -40.0, depending on how it was asked for.

@@ -8,3 +8,6 @@ loads from one 10 uA diode finger. pb reached its level only 0.65 us after enabl
 The NMOS mirror unit is now W=4 L=1, a quarter of the gate area at the same density, and the
 load diode has four fingers on a 40 uA branch. The startup bench settles in 0.42 to 0.49 us at
 the three corners (schematic).
+
+Since every mirror runs 1.185 times ibias (doc/notes/hot_bandwidth.md), the load diode's branch
+carries 47 uA.

@@ -14,3 +14,7 @@ cell). At fs_cold the same headroom run now gives a CM error of -2.63 mV and 0.2
 main tail (`signoff sim signoff/crossings.toml headroom --corner fs_cold`, extracted core and
 vcm_ref, 2026-12-25). The price is 2.5 mV of vcm_ref's own +-5 mV budget and a CM error at the
 other end of the range near +6 mV, inside the +-10 mV of output_cm_error.
+
+Since every mirror runs 1.185 times ibias (doc/notes/hot_bandwidth.md), the pair needs about
+5 mV more V_GS, and the same crossing run gives 0.197 V (`make crossings`, 2026-12-25). It is
+listed in signoff/pending as crossings_tail_headroom.

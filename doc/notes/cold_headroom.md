@@ -12,3 +12,6 @@ on the CMFB tail and 0.59 V on the CMFB pair at ss_cold (schematic).
 
 Note that 0.212 V is close to the row. A wider pair buys about 20 mV per doubling of W, at the
 cost of input capacitance.
+
+Since every mirror runs 1.185 times ibias (doc/notes/hot_bandwidth.md), the pair carries 142 uA
+a side. The tail at the edges of the input CM range is in doc/notes/tail_headroom_cm_edges.md.

@@ -30,7 +30,8 @@ ss_hot and 61.2 deg at ff_hot (0 dB, 1 MOhm a side), against 3.64 MHz and 57.1 d
    (the same 474 uA) took ff_hot from 60.7 to 66.0 deg and ss_cold from 63.2 to 87 deg
    (schematic). The margin paid for a smaller Miller capacitor, plates of 26 um (5.4 pF).
 5. The gain margin. stb now prints it, and at ss_cold the open-input loop at 0 dB had 10.1 dB
-   (extracted), set by the same flat loop gain. R_z at l = 4.25 um gave 10.6 dB.
+   (extracted, drivers at L=0.6), set by the same flat loop gain. R_z at l = 4.25 um gave
+   10.6 dB.
 6. The drivers' length against the model. With L=0.6 the first CI run gave a model less
    transistor SFDR of -3.40 dB at ff_hot, outside the +-3 dB of model_sfdr_agreement: the
    model's stage-2 term (-92.9 dBc) sits above the transistors' -96.7 dBc. Extracted runs at
@@ -63,11 +64,16 @@ resistor needs a reference that the kit's devices do not give.
 
 ## Result
 
-The figures at the four corners, from the CI run, are in the README's results table. The aim
-of 4.4 MHz at ss_hot is reached. The aim of 60 deg with an open input is not: the worst case is
+In the CI run (`.ci/run` on a fresh clone, 2026-12-25, extracted cells) the 18 dB bandwidth
+is 4.46 MHz at ss_hot and the worst open-input margin 56.7 deg (ff_hot, 0 dB); the other figures
+at the four corners are in the README's results table. The aim of 4.4 MHz at ss_hot is reached. The aim of 60 deg with an open input is not: the worst case is
 the open-input loop at ff_hot, which the model agreement and the gain margin at ss_cold pin from
 both sides.
 
 The trim step keeps its ratio to 1/gm1, because the DAC line and the tail are boosted together.
-Its temperature dependence is unchanged, since the boost is a fixed ratio: the step and the
-drift of the calibrated offset still follow 1/gm1, that is absolute temperature.
+The trim bench gives 0.538, 0.465, 0.616 and 0.607 mV at tt, ss_cold, ss_hot and ff_hot, against
+0.530, 0.458, 0.608 and 0.600 mV before: 1 to 1.5% larger, because gm1 rises a little less than
+the current as the pair moves toward moderate inversion. Its temperature dependence is
+unchanged, since the boost is a fixed ratio, so the step and the drift of the calibrated offset
+still follow 1/gm1, that is absolute temperature. The drift itself was not run again; it needs
+the tracking mode's model runs, which are on signoff/pending.

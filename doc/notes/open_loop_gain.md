@@ -10,3 +10,8 @@ Stage 1 is now cascoded. The cascode gate is one regular-VT diode above the tail
 source at every corner. The fixed load half is long (L=4) and carries 70 of the 120 uA.
 Stage 2 runs 400 uA through an L=1, W=240 LVT device. The core gives 68.5 dB at tt,
 70.9 dB at ss_cold and 63.2 dB at ff_hot (schematic), where the loads' gds at 85 C sets it.
+
+Since the loop was sped up for ss_hot (doc/notes/hot_bandwidth.md), every mirror runs 1.185
+times ibias and stage 2 runs 474 uA through an L=0.7, W=160 LVT device. The extracted core gives
+68.4 dB at tt, 70.7 dB at ss_cold, 67.9 dB at ss_hot and 62.8 dB at ff_hot
+(`signoff run signoff/vga_core.toml` in CI, 2026-12-25). At L=0.6 ff_hot gave 61.1 dB.

@@ -65,3 +65,7 @@ The run that signs it off is in the README (`.ci/run`, 2026-12-25): 57.1 degrees
 open input and 68.3 degrees at 2.5 kOhm, both at ff_hot and 0 dB, and 4.30 MHz at 18 dB,
 ss_cold. The stb bench now steps every gain at each source resistance, and the rows
 phase_margin_dm_2k5 and phase_margin_dm_open hold the worst gain at every corner.
+
+For the 18 dB bandwidth at ss_hot the lead capacitors went to 0.9 pF at tap 1 and 0.4 pF at
+tap 8, and the nulling resistor to l = 4.25 um, with the drivers and the Miller capacitor
+changed beside them (doc/notes/hot_bandwidth.md).
