@@ -14,7 +14,7 @@ through the stock OpenROAD flow. The datasheet is doc/datasheet.md.
 
 On a fresh machine of this kind, two commands from the project's root do all the set-up:
 
-    make cal    # builds the d_cosim library and the GDS, then calibrates at tt and prints residual_mv and code (about 100 s)
+    make cal    # builds the d_cosim library and the GDS, then calibrates at tt and prints residual_mv and code (108 s in a fresh clone)
     make test   # what CI runs: pytest, then signoff run on every configuration in signoff/
 
 The section on set-up and use below lists the tools that they need.
@@ -310,12 +310,12 @@ cells extracted). Three misses are listed in signoff/pending.
 | cal residual, worst gain, input-referred (mV) | -0.183 | -0.195 | -0.256 | -0.201 | +-2 | extracted |
 | cal clocks | 52 | 52 | 52 | 52 | <= 64 | extracted |
 | SFDR at 18 dB (dBc) | 94.7 | 84.4 | 83.7 | 105.5 | >= 60 | extracted |
-| phase margin, differential, worst gain, 0 Ohm (deg) | SF_LOW | 79.4 | 93.0 | 82.1 | >= 55 | extracted |
-| same, 2.5 kOhm a side (deg) | SF_MID | 70.3 | 85.8 | 73.2 | >= 55 | extracted |
-| same, open input (deg) | SF_OPEN | 61.9 | 76.9 | 65.4 | >= 55 | extracted |
-| gain margin, worst gain and source (dB) | SF_GM | 15.4 | 16.0 | 16.2 | >= 10 | extracted |
-| phase margin, CM, 0 Ohm and 2.5 kOhm / open (deg) | SF_CM | 60.4 / 57.5 | 72.1 / 70.3 | 64.1 / 61.7 | >= 55 | schematic cells of the core |
-| CM step overshoot, 0 Ohm / open (%) | SF_OV | 11.6 / 17.5 | 5.2 / 7.2 | 9.9 / 13.7 | | extracted |
+| phase margin, differential, worst gain, 0 Ohm (deg) | 92.0 | 79.4 | 93.0 | 82.1 | >= 55 | extracted |
+| same, 2.5 kOhm a side (deg) | 84.4 | 70.3 | 85.8 | 73.2 | >= 55 | extracted |
+| same, open input (deg) | 77.0 | 61.9 | 76.9 | 65.4 | >= 55 | extracted |
+| gain margin, worst gain and source (dB) | 11.2 | 15.4 | 16.0 | 16.2 | >= 10 | extracted |
+| phase margin, CM, 0 Ohm and 2.5 kOhm / open (deg) | 75.3 / 73.8 | 60.4 / 57.5 | 72.1 / 70.3 | 64.1 / 61.7 | >= 55 | schematic cells of the core |
+| CM step overshoot, 0 Ohm / open (%) | 4.4 / 5.6 | 11.6 / 17.5 | 5.2 / 7.2 | 9.9 / 13.7 | | extracted |
 | CM settling from enable (us) | 0.598 | 0.607 | 0.602 | 0.580 | <= 1 | extracted |
 | 0 dB recovery from 0 V outputs | 1 | 1 | 1 | 1 | >= 1 | extracted |
 | main tail V_DS, mixer at VDD/2 (V) | 0.259 | 0.197 | 0.324 | 0.405 | >= 0.2 | extracted |

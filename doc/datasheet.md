@@ -181,7 +181,10 @@ gains unless named:
 | ss_hot | 94.9 | 87.8 | 77.4 | 77.4 | 70.6 | 14.7 dB | 4.8 / 6.8 % | 157 / 157 ns |
 | ff_hot | 76.3 | 66.4 | 56.7 | 58.1 | 60.9 | 18.1 dB | 9.5 / 14.2 % | 168 / 174 ns |
 
-CROSSINGS_SENTENCE
+At the crossings of the ranges (`make crossings`, outside CI, extracted cells), the worst gain
+with an open input gave 77.0 deg at sf, 1.62 V, -40 C, 61.9 deg at fs, 1.62 V, -40 C, 76.9 deg
+at ff, 1.62 V, 85 C and 65.4 deg at ff, 1.98 V, -40 C. The gain margin was 11.2 dB or more, and
+the CM loop with an open input 57.5 deg or more (fs, 1.62 V, -40 C).
 
 ## Curves
 
