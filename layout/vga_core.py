@@ -765,12 +765,10 @@ def draw_boost(cell, landings):
 
     # Drains to the nb track
     drains = [column(boost, i) for i in (2, 4, 6, 7)]
-    for x in drains:
+    for x in drains[1:]:
         via_stack(cell, x, y + 500, "met1", "met2")
     horizontal(cell, "met2", drains[0], drains[-1], y + 500, 300)
-    vertical(cell, "met2", drains[0], DAC_TRACK_Y["nb"], y + 500, 300)
-    via_stack(cell, drains[0], DAC_TRACK_Y["nb"], "met2", "met3")
-    landings["nb"].append(drains[0])
+    stub(cell, drains[0], y + 500, "nb", landings)
 
     strap = boost["straps"][("pbd", "bottom")]
     stub(cell, strap.left + 200, strap.center().y, "pbd", landings, "li1")
