@@ -1,8 +1,8 @@
 .subckt ota inp inn outp outn o1p o1n vctrl nb pb vdd vss
 
 * INPUT PAIR
-XM1 d1p inp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=320 nf=32 ad=92.8 as=92.8 pd=658.56 ps=658.56 ; LVT and wide, so the tail keeps 0.2 V at 0.81 V input CM and ss cold
-XM2 d1n inn tail vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=320 nf=32 ad=92.8 as=92.8 pd=658.56 ps=658.56
+XM1 d1p inp tail tail sky130_fd_pr__nfet_01v8_lvt L=0.5 W=352 nf=32 ad=102.08 as=102.08 pd=722.56 ps=722.56 ; in its own p-well with the bulk on the tail, so the tail keeps 0.2 V at the low input CM edge at ss cold
+XM2 d1n inn tail tail sky130_fd_pr__nfet_01v8_lvt L=0.5 W=352 nf=32 ad=102.08 as=102.08 pd=722.56 ps=722.56
 XM3 tail nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=100 nf=25 ad=29 as=29 pd=214.5 ps=214.5 ; 296 uA, 25 units
 
 * CASCODES

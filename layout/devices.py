@@ -4,6 +4,7 @@ import klayout.db as db
 
 # LAYERS
 LAYERS = {
+    "dnwell": (64, 18),
     "nwell": (64, 20),
     "diff": (65, 20),
     "tap": (65, 44),
@@ -55,6 +56,9 @@ NWELL_ENCLOSE = 180
 LVTN_ENCLOSE = 180
 TAP_WIDTH = 290
 TAP_END_LICON = 120
+PTAP_TO_NWELL = 130
+NWELL_BEYOND_DNWELL = 400
+DNWELL_BEYOND_NWELL = 1030
 
 # Cut size and spacing, then the lower and the upper metal's enclosure: on all sides, on two ends.
 CUTS = {

@@ -1,7 +1,8 @@
 import klayout.db as db
 
-from devices import (RAIL, bar_via, block_cell, column, cut, fill, gate_bar, gate_contact, grow,
-                     guard_ring, horizontal, mim_cap, mos_row, pin, rect, res_high_po,
+from devices import (DNWELL_BEYOND_NWELL, NWELL_BEYOND_DNWELL, PTAP_TO_NWELL, RAIL, TAP_WIDTH,
+                     bar_via, block_cell, column, cut, fill, gate_bar, gate_contact, grow,
+                     guard_ring, horizontal, mim_cap, mos_row, pin, rect, res_high_po, snap,
                      stretch_columns, tap_strip, vertical, via_stack, write_gds)
 
 # OTA
@@ -60,31 +61,61 @@ def draw_ota(layout):
     horizontal(cell, "met2", stubs[0]["x"], stubs[-1]["x"], 9700, OTA_WIRE, square=True)
 
     # INPUT PAIR
-    low, high = 12800, 24800
+    low, high = 13400, 25800
     pair = []
     for y, parts in ((low, "BAAB"), (high, "ABBA")):
         gates, columns = ["tail"], ["tail", "tail"]
         for part in parts:
             gates += [{"A": "inp", "B": "inn"}[part]] * 8
             columns += [{"A": "d1p", "B": "d1n"}[part], "tail"] * 4
-        pair.append(mos_row(cell, 4000, y, "nfet_01v8_lvt", 10, 0.5, gates + ["tail"],
+        pair.append(mos_row(cell, 4000, y, "nfet_01v8_lvt", 11, 0.5, gates + ["tail"],
                             columns + ["tail"], {"inp": "top", "inn": "bottom", "tail": "top"}))
+    ring = guard_ring(cell, 3475, low - 900, 31675, high + 11900)
+    sides = [ring["outer"].left + TAP_WIDTH // 2, ring["outer"].right - TAP_WIDTH // 2]
     for row, y in zip(pair, (low, high)):
-        bus(cell, [row], "tail", y + 1000, [32600])
+        bus(cell, [row], "tail", y + 1000, sides + [32600])
+        for x in sides:
+            via_stack(cell, x, y + 1000, "met1", "met2")
         bus(cell, [row], "d1p", y + 3000, [33600])
         bus(cell, [row], "d1n", y + 5000, [34600])
         left, right = row["fingers"][0]["x"], row["fingers"][-1]["x"]
-        bar_via(cell, gate_bar(cell, [row], "inp", "top"), left, y + 10600, "met3")
+        bar_via(cell, gate_bar(cell, [row], "inp", "top"), left, y + 11600, "met3")
         bar_via(cell, gate_bar(cell, [row], "inn", "bottom"), right, y - 600, "met3")
     for x, y in ((32600, 1000), (33600, 3000), (34600, 5000)):
         via_stack(cell, x, low + y, "met2", "met3")
         via_stack(cell, x, high + y, "met2", "met3")
         riser(cell, x, low + y, high + y)
-    riser(cell, OTA_PINS["inp"], OTA_PIN_VIA, high + 10600)
+    riser(cell, OTA_PINS["inp"], OTA_PIN_VIA, high + 11600)
     riser(cell, OTA_PINS["inn"], OTA_PIN_VIA, high - 600)
-    ring = guard_ring(cell, 3475, low - 1300, 31675, high + 11300)
-    for x in (10000, 25000):
-        rect(cell, "met1", x, ties["met1"].bottom, x + 600, ring["outer"].bottom + 260)
+
+    # ISOLATED P-WELL
+    # The p-tap ring carries the pair's bulk on the tail. The nwell ring over the dnwell edge
+    # closes on the loads' nwell above, whose tap strip is its fourth side: a separate nwell
+    # would have to keep 4.5 um from the dnwell.
+    inner = grow(ring["outer"], 150)
+    loads_well = 38400
+    deep = fill(cell, "dnwell", db.Box(inner.left - DNWELL_BEYOND_NWELL,
+                                       inner.bottom - DNWELL_BEYOND_NWELL,
+                                       inner.right + DNWELL_BEYOND_NWELL,
+                                       loads_well + DNWELL_BEYOND_NWELL))
+    outer = grow(deep, NWELL_BEYOND_DNWELL)
+    assert outer.bottom - ties["tap"].top >= PTAP_TO_NWELL
+    rect(cell, "nwell", 500, outer.bottom, inner.left, loads_well)
+    rect(cell, "nwell", 500, outer.bottom, outer.right, inner.bottom)
+    rect(cell, "nwell", inner.right, outer.bottom, outer.right, loads_well)
+    well_y = snap((outer.bottom + inner.bottom) // 2)
+    well_x = snap((inner.right + outer.right) // 2)
+    half = TAP_WIDTH // 2
+    loads_tap = loads_well + 500 + half
+    tap_strip(cell, "n", 1000, well_y - half, well_x + half, well_y + half)
+    # The side strips stop 0.3 um short of the others, whose end mcons would crowd theirs
+    # (mcon.2); li1, met1 and nsdm bridge the gaps.
+    for x in (1000 + half, well_x):
+        tap_strip(cell, "n", x - half, well_y + half + 300, x + half, loads_tap - half - 300)
+        rect(cell, "nsdm", x - half - 125, well_y, x + half + 125, loads_tap)
+        vertical(cell, "li1", x, well_y, loads_tap, 170)
+        vertical(cell, "met1", x, well_y, loads_tap, 230)
+    rect(cell, "met1", 300, well_y - 115, 1300, loads_tap - half)
 
     # TAIL AND CASCODE BIAS
     tail_columns = ["vss", "vss"] + ["tail", "vss"] * 12 + ["tail", "tail"]
@@ -127,13 +158,11 @@ def draw_ota(layout):
 
     # SUBSTRATE TIES
     middle = tap_strip(cell, "p", 35000, 20800, 121000, 21090)
-    top = tap_strip(cell, "p", 32500, 37200, 121000, 37490)
-    rect(cell, "met1", ring["outer"].right - 260, middle["met1"].bottom, 35200, middle["met1"].top)
-    rect(cell, "met1", ring["outer"].right - 260, ring["outer"].top - 260, 32800, top["met1"].top)
+    top = tap_strip(cell, "p", outer.right + 155, 37200, 121000, 37490)
     rect(cell, "met1", 120300, ties["met1"].bottom, 120700, top["met1"].top)
 
     # LOADS AND OUTPUT DRIVERS
-    fill(cell, "nwell", db.Box(500, 38400, OTA_WIDTH - 500, 63100))
+    fill(cell, "nwell", db.Box(500, loads_well, OTA_WIDTH - 500, 63100))
     base = 41000
     loads = mos_row(cell, 2000, base, "pfet_01v8_lvt", 20, 4,
                     ["o1p"] + ["pb"] * 14 + ["o1n"],

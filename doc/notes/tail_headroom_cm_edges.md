@@ -29,9 +29,35 @@ ss_cold 1.4 mV short and fs_cold 12 mV short. It needs the pair in an isolated p
 drawn core does not have. A wider pair gains only n U_T ln(W) and adds input capacitance, which
 the open-input margin cannot spare. Shorter and longer gates move V_GS by a few mV either way.
 
+## Isolated p-well
+
+The pair now sits in its own p-well with its bulk on the tail, and is 1.1 times as wide
+(W=352, 32 fingers of 11 um). In the layout both rows of the common centroid are placed inside a
+p-tap ring tied to the tail at both ends of each row's tail bus. A dnwell lies under the ring,
+and an nwell ring over the dnwell's edge carries n-taps on vdd. Its upper side is the loads'
+nwell, because a separate ring would have to keep 4.5 um from the dnwell (nwell.7) and did not
+fit below the loads. The rows are 1.4 um apart instead of 2 um, so the block keeps its 124 um by
+139 um. Magic and KLayout DRC are clean, and LVS extracts the pair's bulk as the tail
+(`signoff run signoff/vga_core.toml`). The open-loop gain at ff_hot is 62.5 dB.
+
+Extracted cells, `signoff sim signoff/vga.toml headroom --corner CORNER --samples 0 --at
+cm_shift=SHIFT` and `signoff sim signoff/vga.toml stb --corner CORNER --samples 0`:
+
+| corner | tail V_DS, VDD/2 - 50 mV | output CM error at -50, 0, +50 mV (before) |
+|---|---|---|
+| tt | 0.364 V (0.309 V) | 8.8, 8.8, 11.2 mV (4.2, 4.2, 6.8 mV) |
+| ss_cold | 0.202 V (0.170 V) | 5.5, 5.5, 9.3 mV (-8.0, -0.2, 4.9 mV) |
+| ss_hot | 0.289 V (0.243 V) | 12.1, 12.1, 15.8 mV (4.5, 4.5, 9.2 mV) |
+| ff_hot | 0.516 V (0.441 V) | 11.2, 11.2, 13.2 mV (6.3, 6.3, 8.3 mV) |
+
+The open-input phase margin at ff_hot is 55.9 deg (56.7 deg before), and the gain margin at
+ss_cold is 10.6 dB. At VDD/2 the tail sits 61 mV higher at tt (0.408 V against 0.347 V) and
+52 mV higher at ss_hot. The output CM error rose by 4.4 to 13.5 mV at every corner and input CM,
+so output_cm_error misses at ss_hot and ff_hot (12.1 and 11.2 mV), output_cm_error_cm_low
+at the same two corners, and output_cm_error_cm_high at tt, ss_hot and ff_hot.
+
 ## Status
 
-tail_headroom_cm_low is not met (0.170 V at ss_cold on the extracted cells) and stays on
-signoff/pending. At the high edge, and for the output CM at both edges, every corner meets its
-row. The next step is the pair in an isolated p-well with its bulk on the tail, together with a
-wider pair, which the layout has no room for today.
+tail_headroom_cm_low is met at every corner with the pair in its isolated p-well (0.202 V at
+ss_cold). The output CM error now misses its +-10 mV at the hot corners and must be centred
+again before the change can stand. fs, 1.62 V, -40 C was not run.
