@@ -9,12 +9,14 @@ XCsn outn vocm sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 * ERROR AMPLIFIER
 * Diode loads keep vctrl at 1/gm, so the CM loop has one dominant pole, the Miller pole
 * that it shares with the DM loop. A mirror load put a second pole near 1 MHz and the
-* loop rang.
+* loop rang. The diodes are 0.925 of the controlled load halves, so at zero CM error each
+* half carries 8% more than its diode, which is what the bulk-tied pair takes from the
+* higher tail. Equal widths left the output CM 7 to 18 mV high.
 XMc1 vctrl vocm tcm vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=80 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 ; LVT and wide, keeps the tail 0.2 V above vss cold
 XMc2 dcm vcm tcm vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=80 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
 XMc3 tcm nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; 59 uA, 5 units
-XMc4 vctrl vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=30 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74 ; 30 uA in three CMFB-load fingers, LVT for headroom cold
-XMc5 dcm dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=30 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74 ; matches the drain of XMc2
+XMc4 vctrl vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=27.75 nf=3 ad=8.0475 as=8.0475 pd=57.24 ps=57.24 ; 0.925 of the controlled half, LVT for headroom cold
+XMc5 dcm dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=27.75 nf=3 ad=8.0475 as=8.0475 pd=57.24 ps=57.24 ; matches the drain of XMc2
 XMcoff vctrl en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * START-UP

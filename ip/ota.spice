@@ -19,7 +19,7 @@ XMcb vcas vcas tail vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=
 * CMFB part is short, so that the pole at vctrl stays far above the CM crossover.
 XM4 o1p pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=140 nf=7 ad=40.6 as=40.6 pd=284.06 ps=284.06 ; fixed part, 83 uA, fingers of the bias diode
 XM5 o1n pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=140 nf=7 ad=40.6 as=40.6 pd=284.06 ps=284.06
-XM6 o1p vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=30 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74 ; CMFB part, equal to the CMFB diode: 142 uA less 83 fixed and the DAC share
+XM6 o1p vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=30 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74 ; CMFB part, 1.08 times the CMFB diode: 142 uA less 83 fixed and the DAC share
 XM7 o1n vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=30 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74
 
 * SECOND STAGE

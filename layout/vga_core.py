@@ -474,7 +474,7 @@ def draw_cmfb(layout):
 
     # LOADS AND PULL-UPS
     ctrl = "vctrl"
-    load = mos_row(cell, CMFB_ROW_X, CMFB_LOAD_Y, "pfet_01v8_lvt", 10, 1,
+    load = mos_row(cell, CMFB_ROW_X, CMFB_LOAD_Y, "pfet_01v8_lvt", 9.25, 1,
                    [ctrl, ctrl, "dcm", "dcm", ctrl, ctrl, "dcm", "dcm"],
                    [ctrl, ctrl, "vdd", "dcm", "vdd", ctrl, "vdd", "dcm", "dcm"],
                    {ctrl: "top", "dcm": "bottom"})

@@ -21,3 +21,9 @@ Since vcm was set 2.5 mV above VDD/2 (doc/notes/calibration_tail_headroom.md), t
 Since every NMOS mirror runs 1.185 times ibias (doc/notes/hot_bandwidth.md), each term of this
 balance scales together: 142 uA a side, 83 uA in the fixed half, about 24 uA from the DAC and
 30 uA in the CMFB diodes. The output CM error at the three corners is in the README.
+
+With the input pair's bulk on the tail the tail sits 40 to 60 mV higher, and its source passes
+1.65 uA more to each side at ss_cold. The output CM error rose to 5.5 to 15.8 mV over the four
+corners. The CMFB diodes are now 0.925 of the controlled halves, which brings it to -7.0 to
++6.9 mV over the corners and both edges of the input CM range (extracted cells,
+doc/notes/tail_headroom_cm_edges.md).

@@ -53,11 +53,35 @@ cm_shift=SHIFT` and `signoff sim signoff/vga.toml stb --corner CORNER --samples 
 The open-input phase margin at ff_hot is 55.9 deg (56.7 deg before), and the gain margin at
 ss_cold is 10.6 dB. At VDD/2 the tail sits 61 mV higher at tt (0.408 V against 0.347 V) and
 52 mV higher at ss_hot. The output CM error rose by 4.4 to 13.5 mV at every corner and input CM,
-so output_cm_error misses at ss_hot and ff_hot (12.1 and 11.2 mV), output_cm_error_cm_low
-at the same two corners, and output_cm_error_cm_high at tt, ss_hot and ff_hot.
+so output_cm_error missed at ss_hot and ff_hot, output_cm_error_cm_low at the same two corners,
+and output_cm_error_cm_high at tt, ss_hot and ff_hot.
+
+## Output CM balance
+
+The tail source (L=1) has little output resistance at 0.2 to 0.4 V of V_DS. An operating point
+at ss_cold on the schematic core showed 277.4 uA in the tail with the bulk tied against
+274.1 uA without, so each side of the pair carries 1.65 uA more. The diode-loaded CMFB can only
+hand that current to the controlled load halves by raising the output CM, by about 3 mV per uA
+(doc/notes/cmfb_balance.md).
+
+We made the CMFB diodes 0.925 of the controlled halves (XMc4 and XMc5 at W=27.75, three fingers
+of 9.25 um), so at zero error each half carries 8% more than its diode. Schematic runs of the
+core gave -7.3 to +5.6 mV with the diodes at W=27 and +0.7 to +17.7 mV with W=30. The extracted
+cells with W=27.75:
+
+| corner | tail V_DS, VDD/2 - 50 mV | output CM error at -50, 0, +50 mV |
+|---|---|---|
+| tt | 0.363 V | -1.9, 1.1, 3.7 mV |
+| ss_cold | 0.202 V | -7.0, -1.5, 2.7 mV |
+| ss_hot | 0.288 V | -3.1, 2.5, 6.9 mV |
+| ff_hot | 0.515 V | 2.5, 2.5, 4.7 mV |
+
+The open-input phase margin at ff_hot is 55.9 deg and the CM margins are unchanged
+(61.7 deg with an open input at ff_hot).
 
 ## Status
 
-tail_headroom_cm_low is met at every corner with the pair in its isolated p-well (0.202 V at
-ss_cold). The output CM error now misses its +-10 mV at the hot corners and must be centred
-again before the change can stand. fs, 1.62 V, -40 C was not run.
+tail_headroom_cm_low is met at every corner with the pair in its isolated p-well (0.2017 V at
+ss_cold, extracted), and the output CM error stays within +-10 mV at both edges of the input CM
+range. At fs, 1.62 V, -40 C the tail has 0.191 V with the mixer at VDD/2 - 50 mV (crossings,
+README), which stays listed as crossings_tail_headroom.
