@@ -78,19 +78,19 @@ blocks:
 	cd build/blocks && ngspice -b ../../benches/sa_comp.sp | grep ' = '
 	cd build/blocks && ngspice -b ../../benches/vcm_ref.sp | grep ' = '
 
-# Each bench of the crossings at each of its corners, one run at a time, and the headroom at
-# both edges of the input CM range; a failed run is printed and the next one goes on.
+# Each bench of the crossings at each of its corners, and headroom and cal again at both edges
+# of the input CM range: four runs at a time, each in its own folder under build/crossings. A
+# failed run is printed and the others go on.
 CROSSINGS := cal sfdr stb startup startup_recovery headroom
 CROSSING_CORNERS := sf_cold fs_cold ff_low_hot ff_cold
+CROSSING_JOBS := $(foreach bench,$(CROSSINGS),$(foreach corner,$(CROSSING_CORNERS),$(bench):$(corner):0)) \
+  $(foreach bench,headroom cal,$(foreach corner,$(CROSSING_CORNERS),$(bench):$(corner):-0.05 $(bench):$(corner):0.05))
 crossings: cosim simulated $(VENV)/bin/pytest
-	@for bench in $(CROSSINGS); do for corner in $(CROSSING_CORNERS); do \
-	  PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/crossings.toml $$bench \
-	    --corner $$corner --samples 0 2>&1 | grep "^$$bench " || echo "$$bench $$corner: no figures"; \
-	done; done
-	@for shift in -0.05 0.05; do for corner in $(CROSSING_CORNERS); do \
-	  signoff sim signoff/crossings.toml headroom --corner $$corner --samples 0 --at cm_shift=$$shift \
-	    2>&1 | grep "^headroom " || echo "headroom $$corner cm_shift=$$shift: no figures"; \
-	done; done
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@printf '%s\n' $(CROSSING_JOBS) | tr ':' ' ' | PATH=$(abspath $(VENV))/bin:$$PATH xargs -P 4 -L 1 sh -c \
+	  'at=""; [ "$$2" = 0 ] || at="--at cm_shift=$$2"; run=build/crossings/$$0_$$1_$$2; \
+	   signoff sim signoff/crossings.toml $$0 --corner $$1 --samples 0 $$at --out $$run > $$run.log 2>&1; \
+	   grep "^$$0 " $$run.log || echo "$$0 $$1 cm_shift=$$2: no figures"'
 
 # Datasheet curves in doc/, from the runs of the last sign-off.
 plots: $(VENV)/bin/pytest

@@ -11,6 +11,7 @@ Nosvel VGA power-up offset calibration with the SAR logic in the loop
 .include ../ip/sa_comp.spice
 .include ../ip/vga.spice
 .param vdd=1.8
+.param cm_shift=0
 * The library path is quoted on the .model line itself: ngspice keeps the case of a quoted
 * string there, but lowercased it when it came through a .param.
 .options num_threads=1 klu
@@ -22,9 +23,9 @@ Vdig vdig 0 {vdd}
 Ib vdd ibias 10u
 
 * INPUT
-* Mixer outputs at VDD/2, 50 Ohm a side.
-Vsp sp 0 {vdd/2}
-Vsn sn 0 {vdd/2}
+* Mixer outputs at VDD/2, 50 Ohm a side. cm_shift moves their common mode.
+Vsp sp 0 {vdd/2+cm_shift}
+Vsn sn 0 {vdd/2+cm_shift}
 Rsp sp vinp 50
 Rsn sn vinn 50
 
