@@ -325,20 +325,24 @@ the four extracted cells with ss_hot (ss, 1.62 V, 85 C, high R and C) and ff_col
        resistor at l = 4.25 um and the lead capacitors at 0.9 pF (tap 1) and 0.4 pF (tap 8).
        Supply power at tt rose from 2.13 to 2.51 mW.
        The attempts are in doc/notes/hot_bandwidth.md.
-     - ``ac`` at the four corners: 4.46 MHz at ss_hot (row ``bandwidth_18db``). ``stb``:
-       56.7 degrees worst with an open input (ff_hot, 0 dB). ``model``: -2.51 dB at ff_hot
-       (row ``model_sfdr_agreement``), which set the drivers' length.
+     - ``ac`` at the four corners: 4.48 MHz at ss_hot (row ``bandwidth_18db``). ``stb``:
+       55.9 degrees worst with an open input (ff_hot, 0 dB). ``model``: -2.56 dB at ff_hot
+       (row ``model_sfdr_agreement``), which set the drivers' length. Figures of the CI run
+       with the input pair in its isolated p-well (row 30).
    * - 30
      - The headroom bench drove VDD/2 only. With the mixer's CM at VDD/2 - 50 mV the main
        tail had 0.175 V at ss_cold and 0.166 V at fs, 1.62 V, -40 C.
      - medium
-     - Rows at both edges of the input CM range. No attempt gave the tail 0.2 V at the low
-       edge at ss_cold. The most, 0.1986 V on the schematic, came from the pair's bulk tied
-       to its source, which needs an isolated p-well (doc/notes/tail_headroom_cm_edges.md).
+     - Rows at both edges of the input CM range. The input pair sits in an isolated p-well
+       (deep n-well) with its bulk on the tail and is 1.1 times as wide (W=352). The higher
+       tail passed more current to the CMFB's controlled halves and raised the output CM, so
+       the CMFB diodes are 0.925 of those halves (doc/notes/tail_headroom_cm_edges.md).
      - ``headroom`` at cm_shift -0.05 and +0.05 at every corner (rows
        ``tail_headroom_cm_low``, ``tail_headroom_cm_high``, ``output_cm_error_cm_low`` and
-       ``output_cm_error_cm_high``). ``tail_headroom_cm_low`` is not met (0.170 V at ss_cold)
-       and stands in signoff/pending.
+       ``output_cm_error_cm_high``): 0.202 V at ss_cold at the low edge, and -6.95 to
+       +6.86 mV of output CM error. ``cal`` at both edges (rows ``cal_cm_low`` and
+       ``cal_cm_high``). At fs, 1.62 V, -40 C the tail has 0.191 V (``make crossings``), which
+       stands in signoff/pending.
    * - 31
      - Tracking in normal mode at a forced 18 dB depends on the source: the noise gain is
        9 at 0 Ohm, 5 at 2.5 kOhm and 1 with the mixer off, so the comparator's offset refers
@@ -353,7 +357,7 @@ the four extracted cells with ss_hot (ss, 1.62 V, 85 C, high R and C) and ff_col
        margin was lower at every corner read.
      - minor
      - The CM copy steps through the same sources and gains as the differential loop.
-     - ``stb``: row ``phase_margin_cm_open``, 60.9 degrees worst (ff_hot, 0 dB).
+     - ``stb``: row ``phase_margin_cm_open``, 61.7 degrees worst (ff_hot, 0 dB).
    * - 33
      - stb printed the phase margin only. The open-input loop at 0 dB has a region of flat
        loop gain above the nulling zero, so its gain margin can be small while the phase
@@ -362,4 +366,4 @@ the four extracted cells with ss_hot (ss, 1.62 V, 85 C, high R and C) and ff_col
      - Each case prints its gain margin, the largest loop gain where the phase lies past
        -180 degrees. The nulling resistor went from l = 4.5 to 4.25 um, which lowers that
        flat gain at ss_cold.
-     - ``stb``: row ``gain_margin_dm``, 10.7 dB worst (ss_cold, 0 dB, open input).
+     - ``stb``: row ``gain_margin_dm``, 10.6 dB worst (ss_cold, 0 dB, open input).

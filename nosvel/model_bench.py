@@ -15,7 +15,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BLOCKS = os.path.join(ROOT, "benches", "model")
 CELLS = ("vga_core", "vga_fb", "vcm_ref", "sa_comp")
 OFFSET_SEEDS = range(101, 113)
-COMPARATOR_SEEDS = range(201, 209)
+# Eight seeds once gave a comparator offset sigma of 0.19 mV against the 1.2 mV that the pair
+# is sized for, and the next 24 seeds 1.59 mV, so the spread is taken from 32.
+COMPARATOR_SEEDS = range(201, 233)
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 TIMEOUT_S = 1800
 WORKERS = 4  # block runs side by side, one ngspice thread each

@@ -14,7 +14,7 @@ through the stock OpenROAD flow. The datasheet is doc/datasheet.md.
 
 On a fresh machine of this kind, two commands from the project's root do all the set-up:
 
-    make cal    # builds the d_cosim library and the GDS, then calibrates at tt and prints residual_mv and code (108 s in a fresh clone)
+    make cal    # builds the d_cosim library, the GDS and the simulated netlists, then calibrates at tt, also with the mixer 50 mV low and high, and prints residual_mv and code (66 s in a fresh clone)
     make test   # what CI runs: pytest, then signoff run on every configuration in signoff/
 
 The section on set-up and use below lists the tools that they need.
@@ -72,10 +72,11 @@ at six clocks a bit, holds the code after done, stops cmp_clk and then lets g_se
 ## Results
 
 Run: `.ci/run` on a fresh clone with an empty HOME and the shared folder beside it, 2026-12-25,
-in 3231 s (three crossing runs at the lowest priority beside it). signoff/vga.toml ends SIGNOFF OPEN, with 48 of 49 spec items met and the one open
-item on signoff/pending (tail_headroom_cm_low), and 3 of 3 faults caught; the four cell
-configurations end SIGNOFF PASS. In signoff/vga.toml all four cells (vga_core, vga_fb, vcm_ref
-and sa_comp) run from their layouts, extracted by Magic with capacitance only. Worst value over
+in 977 s. signoff/vga.toml ends SIGNOFF PASS, with 51 of 51 spec items met and 3 of 3 faults
+caught, and the four cell configurations end SIGNOFF PASS. In signoff/vga.toml all four cells
+(vga_core, vga_fb, vcm_ref and sa_comp) run from their layouts, extracted by Magic with
+capacitance only, with every group of identical parallel fingers merged into one card (`make
+simulated`, doc/notes/simulation_time.md). Worst value over
 the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V,
 85 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), unless the row names fewer. In
 the source column, "extracted" means the figure comes from the netlist of the four extracted
@@ -89,20 +90,20 @@ extracted in those runs too.
 | residual_offset_yield | share of 20 mismatch samples within +-2 mV, 1.62 V, -40 C (tt, ss_cold, ff_hot) | >= 0.95 | 1.0 (all three) | met | extracted, kit buffers from schematic |
 | residual_offset_yield_1mv | same within +-1 mV (stretch) | >= 0.95 | 1.0 (all three) | met | extracted, kit buffers from schematic |
 | cal_typical | residual input offset after calibration, tt | -2 to 2 mV | -0.230 mV | met | extracted, kit buffers from schematic |
-| cal_corners | same, every corner | -2 to 2 mV | -0.263 mV (ff_hot) | met | extracted, kit buffers from schematic |
+| cal_corners | same, every corner | -2 to 2 mV | -0.267 mV (ff_hot) | met | extracted, kit buffers from schematic |
 | cal_clocks | clocks from reset release to done | <= 64 | 52 | met | extracted, kit buffers from schematic |
 | power | supply power after calibration, 18 dB, tt | <= 3 mW | 2.51 mW | met | extracted, kit buffers from schematic |
 | gain_0db | gain error at 100 kHz | +-0.3 dB | -0.013 dB (ff_hot) | met | extracted |
 | gain_6db | gain error at 100 kHz | +-0.3 dB | 0.015 dB (ss_cold) | met | extracted |
 | gain_12db | gain error at 100 kHz | +-0.3 dB | 0.034 dB (ss_cold) | met | extracted |
 | gain_18db | gain error at 100 kHz | +-0.3 dB | 0.051 dB (ss_cold) | met | extracted |
-| bandwidth_18db | -3 dB bandwidth at 18 dB | >= 4 MHz | 4.46 MHz (ss_hot) | met | extracted |
-| sfdr_18db | SFDR, 1.0 Vppd at 332 kHz, N = 1024 | >= 60 dBc | 84.5 dBc (ss_cold) | met | extracted |
+| bandwidth_18db | -3 dB bandwidth at 18 dB | >= 4 MHz | 4.48 MHz (ss_hot) | met | extracted |
+| sfdr_18db | SFDR, 1.0 Vppd at 332 kHz, N = 1024 | >= 60 dBc | 84.6 dBc (ss_cold) | met | extracted |
 | noise_18db | input noise at 1 MHz, 18 dB, .noise (stretch) | <= 14 nV/rtHz | 12.9 (ss_hot) | met | extracted |
-| phase_margin_dm | differential loop at 0 dB, 0 Ohm source, broken at the core's ports | >= 55 deg | 76.3 deg (ff_hot) | met | extracted |
-| phase_margin_cm | CMFB loop, broken inside the core, worst of the four gains at 0 Ohm and 2.5 kOhm | >= 55 deg | 63.8 deg (ff_hot) | met | schematic cells of the core, extracted vga_fb and vcm_ref |
-| cm_settling | output CM within 5 mV, from enable | <= 1 us | 0.626 us (ss_hot) | met | extracted, kit buffers from schematic |
-| model_sfdr_agreement | model SFDR less transistor SFDR, same tone and record | +-3 dB | -2.51 dB (ff_hot) | met | model against extracted |
+| phase_margin_dm | differential loop at 0 dB, 0 Ohm source, broken at the core's ports | >= 55 deg | 75.5 deg (ff_hot) | met | extracted |
+| phase_margin_cm | CMFB loop, broken inside the core, worst of the four gains at 0 Ohm and 2.5 kOhm | >= 55 deg | 63.9 deg (ff_hot) | met | schematic cells of the core, extracted vga_fb and vcm_ref |
+| cm_settling | output CM within 5 mV, from enable | <= 1 us | 0.614 us (ss_hot) | met | extracted, kit buffers from schematic |
+| model_sfdr_agreement | model SFDR less transistor SFDR, same tone and record | +-3 dB | -2.56 dB (ff_hot) | met | model against extracted |
 | logic_bench | failures of the logic bench | 0 | 0 | met | RTL, Icarus |
 | logic_reset | unknown outputs after reset | 0 | 0 | met | RTL, Icarus |
 | flow_setup_slack | routed logic, slow and fast, 5% derate | >= 0 ns | 77.571 ns (slow) | met | routed vga_cal, OpenROAD |
@@ -113,30 +114,31 @@ Project rows, same run (signoff/vga.toml unless named):
 
 | row | figure | limit | worst (where) | status | source |
 |---|---|---|---|---|---|
-| phase_margin_dm_2k5 | differential loop, 2.5 kOhm source a side, worst of the four gains | >= 55 deg | 66.4 deg (ff_hot, 0 dB) | met | extracted |
-| phase_margin_dm_open | differential loop, 1 MOhm source a side (mixer off), worst of the four gains | >= 55 deg | 56.7 deg (ff_hot, 0 dB) | met | extracted |
-| phase_margin_cm_open | CMFB loop, 1 MOhm source a side, worst of the four gains | >= 55 deg | 60.9 deg (ff_hot, 0 dB) | met | schematic cells of the core, extracted vga_fb and vcm_ref |
-| gain_margin_dm | differential loop, worst of the four gains and three sources | >= 10 dB | 10.7 dB (ss_cold, 0 dB, open) | met | extracted |
+| phase_margin_dm_2k5 | differential loop, 2.5 kOhm source a side, worst of the four gains | >= 55 deg | 65.7 deg (ff_hot, 0 dB) | met | extracted |
+| phase_margin_dm_open | differential loop, 1 MOhm source a side (mixer off), worst of the four gains | >= 55 deg | 55.9 deg (ff_hot, 0 dB) | met | extracted |
+| phase_margin_cm_open | CMFB loop, 1 MOhm source a side, worst of the four gains | >= 55 deg | 61.7 deg (ff_hot, 0 dB) | met | schematic cells of the core, extracted vga_fb and vcm_ref |
+| gain_margin_dm | differential loop, worst of the four gains and three sources | >= 10 dB | 10.6 dB (ss_cold, 0 dB, open) | met | extracted |
 | sfdr_18db_cm_low | SFDR at 18 dB, mixer CM at VDD/2 - 50 mV | >= 60 dBc | 85.7 dBc (ss_hot) | met | extracted |
-| sfdr_18db_cm_high | SFDR at 18 dB, mixer CM at VDD/2 + 50 mV | >= 60 dBc | 76.4 dBc (ss_cold) | met | extracted |
+| sfdr_18db_cm_high | SFDR at 18 dB, mixer CM at VDD/2 + 50 mV | >= 60 dBc | 76.5 dBc (ss_cold) | met | extracted |
 | startup_recovery | 0 dB VGA from 0 V outputs recovers | >= 1 | 1 (all corners) | met | extracted, kit buffers from schematic |
 | trim_dnl_low, trim_dnl_high | DAC step against the mean step, every code | +-0.5 LSB | -0.052 LSB (ss_cold) | met | extracted |
-| trim_span_low, trim_span_high | code 0 and code 63 against the DAC's zero, at the pins | beyond +-12 mV | -14.65, +14.65 mV (ss_cold) | met | extracted |
-| trim_step_typical | mean step at the pins, tt | 0.45 to 0.55 mV | 0.538 mV | met | extracted |
-| trim_span_*_typical | span at tt | beyond +-15 mV | -16.94, +16.94 mV | met | extracted |
-| tail_headroom | V_DS of the main tail | >= 0.2 V | 0.208 V (ss_cold) | met | extracted |
-| tail_headroom_cm_low | same, mixer CM at VDD/2 - 50 mV | >= 0.2 V | 0.170 V (ss_cold) | not met, pending | extracted |
-| tail_headroom_cm_high | same, mixer CM at VDD/2 + 50 mV | >= 0.2 V | 0.208 V (ss_cold, calibration mode) | met | extracted |
+| trim_span_low, trim_span_high | code 0 and code 63 against the DAC's zero, at the pins | beyond +-12 mV | -14.44, +14.45 mV (ss_cold) | met | extracted |
+| trim_step_typical | mean step at the pins, tt | 0.45 to 0.55 mV | 0.539 mV | met | extracted |
+| trim_span_*_typical | span at tt | beyond +-15 mV | -16.96, +16.97 mV | met | extracted |
+| tail_headroom | V_DS of the main tail | >= 0.2 V | 0.245 V (ss_cold) | met | extracted |
+| tail_headroom_cm_low | same, mixer CM at VDD/2 - 50 mV | >= 0.2 V | 0.202 V (ss_cold) | met | extracted |
+| tail_headroom_cm_high | same, mixer CM at VDD/2 + 50 mV | >= 0.2 V | 0.245 V (ss_cold, calibration mode) | met | extracted |
 | cmfb_tail_headroom | V_DS of the CMFB tail | >= 0.2 V | 0.218 V (ss_cold) | met | extracted |
-| cmfb_pair_headroom | V_DS of the CMFB input devices | >= 0.2 V | 0.581 V (ss_cold) | met | extracted |
-| output_cm_error | output CM less VDD/2 | +-10 mV | +6.27 mV (ff_hot) | met | extracted |
-| output_cm_error_cm_low, _cm_high | same, mixer CM at VDD/2 -+ 50 mV | +-10 mV | -8.01 mV (ss_cold, low edge), +9.23 mV (ss_hot, high edge) | met | extracted |
-| output_cm_error_mismatch | same, 20 mismatch samples, tt (stretch, printed only) | +-10 mV | +14.16 mV (sample 14), 5 of 20 outside | missed, listed | extracted |
-| gain_mismatch_0db .. _18db | gain error in 20 mismatch samples, tt | +-0.3 dB | 0.081 dB (18 dB, sample 14) | met | extracted |
+| cmfb_pair_headroom | V_DS of the CMFB input devices | >= 0.2 V | 0.573 V (ss_cold) | met | extracted |
+| output_cm_error | output CM less VDD/2 | +-10 mV | +2.51 mV (ss_hot) | met | extracted |
+| output_cm_error_cm_low, _cm_high | same, mixer CM at VDD/2 -+ 50 mV | +-10 mV | -6.95 mV (ss_cold, low edge), +6.86 mV (ss_hot, high edge) | met | extracted |
+| output_cm_error_mismatch | same, 20 mismatch samples, tt (stretch, printed only) | +-10 mV | +10.72 mV (sample 9), 1 of 20 outside | missed, listed | extracted |
+| cal_cm_low, cal_cm_high | residual input offset after calibration, mixer CM at VDD/2 -+ 50 mV | -2 to 2 mV | -0.268 mV (ff_hot, low edge), -0.266 mV (ff_hot, high edge) | met | extracted, kit buffers from schematic |
+| gain_mismatch_0db .. _18db | gain error in 20 mismatch samples, tt | +-0.3 dB | 0.097 dB (18 dB, sample 19) | met | extracted |
 | model_offset_yield | model: share of 1000 samples within +-2 mV, 1.62 V, -40 C | >= 0.95 | 1.0 (all corners) | met | model |
-| model_offset_yield_1mv | same within +-1 mV (stretch) | >= 0.95 | 0.969 (tt) | met | model |
+| model_offset_yield_1mv | same within +-1 mV (stretch) | >= 0.95 | 1.0 (all corners) | met | model |
 | model_trim_dnl_low, _high | DAC step against the mean step, as the model reads it | +-0.5 LSB | -0.052 LSB (ss_cold) | met | model, levels from the extracted cells |
-| open_loop_gain (vga_core.toml) | open-loop DC gain with the 0 dB load | >= 60 dB | 62.8 dB (ff_hot) | met | extracted core alone |
+| open_loop_gain (vga_core.toml) | open-loop DC gain with the 0 dB load | >= 60 dB | 62.5 dB (ff_hot) | met | extracted core alone |
 | fb_ratio_error_18db (vga_fb.toml) | feedback path at the 18 dB tap over the input path, switches included, less 8 | +-0.5 % | +0.090 % (ff_hot) | met | extracted vga_fb alone, with wire resistance |
 | comparator_decide_ns (sa_comp.toml) | cmp_clk rising to a valid cmp, 1 mV at the output CM | <= 20 ns | 5.27 ns (ss_cold) | met | extracted sa_comp alone |
 | vcm_error_mv (vcm_ref.toml) | vcm less VDD/2 | +-5 mV | +2.71 mV (ff_hot) | met | extracted vcm_ref alone |
@@ -147,14 +149,13 @@ gain margin in each case. Phase margins in degrees, worst of the four gains unle
 
 | corner | DM, 0 Ohm | DM, 2.5 kOhm | DM, open | 18 dB, open | CM, 0 Ohm and 2.5 kOhm | CM, open | gain margin (dB) | CM step overshoot, 0 Ohm / open | CM step settling to 1%, 0 Ohm / open |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 88.4 | 80.5 | 72.1 | 72.4 | 68.8 | 66.6 | 15.8 | 6.9 / 9.8 % | 124 / 165 ns |
-| ss_cold | 95.3 | 87.6 | 80.0 | 89.6 | 73.1 | 71.2 | 10.7 | 4.9 / 6.6 % | 135 / 134 ns |
-| ss_hot | 94.9 | 87.8 | 77.4 | 77.4 | 72.4 | 70.6 | 14.7 | 4.8 / 6.8 % | 157 / 157 ns |
-| ff_hot | 76.3 | 66.4 | 56.7 | 58.1 | 63.8 | 60.9 | 18.1 | 9.5 / 14.2 % | 168 / 174 ns |
+| tt | 87.4 | 79.6 | 71.0 | 71.0 | 69.4 | 67.9 | 15.7 | 7.6 / 10.4 % | 119 / 160 ns |
+| ss_cold | 94.6 | 87.2 | 79.8 | 88.4 | 74.8 | 73.6 | 10.6 | 5.2 / 6.7 % | 129 / 128 ns |
+| ss_hot | 93.8 | 86.8 | 76.1 | 76.1 | 73.6 | 72.6 | 14.8 | 5.2 / 7.1 % | 152 / 151 ns |
+| ff_hot | 75.5 | 65.7 | 55.9 | 56.9 | 63.9 | 61.7 | 18.1 | 10.4 / 15.1 % | 164 / 167 ns |
 
-At ff_hot the operating point of the 0 dB case with an open input converged only through
-ngspice's transient fallback (gmin and source stepping failed), and signoff notes it; its low-
-frequency loop gain (6178) sits with those of the other open-input cases.
+Every operating point of these runs converged through ngspice's gmin stepping; none needed the
+transient fallback that an earlier ff_hot run used.
 
 The trim bench (benches/trim.sp) steps the code through all 64 values at 18 dB and refers
 each step to the pins. The headroom bench reads node voltages only, at 18 dB and in calibration
@@ -173,7 +174,8 @@ Mismatch runs draw every device of the circuit, the comparator included: the kit
 switch covers every device, so each of the 20 samples has its own comparator offset.
 
 The calibration at tt ends with code 31 in 52 clocks, with -0.230 mV left at the input (nominal
-devices, no mismatch).
+devices, no mismatch). With the mixer's common mode 50 mV low or high the residual moves by less
+than 3 uV at every corner.
 
 The noise figure is .noise of the continuous-time amplifier; ngspice has no periodic noise
 analysis, and the comparator and logic are idle after calibration.
@@ -182,7 +184,7 @@ Four planted faults are caught, each a patch that signoff applies to a copy:
 
 | patch | slip | caught by |
 |---|---|---|
-| tests/faults/comparator_inputs_swapped.patch | the comparator's input gates swapped, in sa_comp's layout labels and schematic alike (LVS passes) | cal_typical: +30.6 mV (signoff/vga.toml) |
+| tests/faults/comparator_inputs_swapped.patch | the comparator's input gates swapped, in sa_comp's layout labels and schematic alike (LVS passes) | cal_typical: +30.7 mV (signoff/vga.toml) |
 | tests/faults/trim_msb_short.patch | one unit pair of the DAC plan typed as bit 4 instead of bit 5, schematic to match (MSB 30 units, bit 4 18) | model_trim_dnl_low: -3.99 to -4.01 LSB at the four corners (signoff/vga.toml) |
 | tests/faults/cmp_read_early.patch | vga_cal reads cmp on the edge that raises cmp_clk | logic_bench: 420 failures (signoff/vga.toml) |
 | tests/faults/pair_gates_crossed.patch | the gates of one A and one B part of the input pair crossed in the layout script | lvs (signoff/vga_core.toml) |
@@ -203,7 +205,7 @@ it prints comes from the model, except sfdr_transistor_dbc.
 | gain error | feedback.sp (input and tap paths of vga_fb with their switches, at each gain), open_loop.sp (A(f) of the extracted core with the 18 dB load) | ratio x T/(1+T) at 100 kHz, T = A(f) / (1 + ratio) |
 | offset before trim | offset.sp at mid-scale trim, nominal and 12 mismatch seeds (101 to 112) | Gaussian population with the seeds' sigma at the OTA input, and the calibration-to-normal mode shift with its own sigma |
 | trim steps | benches/trim.sp, all 64 codes | OTA-input levels in normal mode, shifted to calibration mode by offset.sp |
-| comparator | comparator_offset.sp (0.25 mV ramp, 8 mismatch seeds 201 to 208), comparator_noise.sp (.noise at the start of evaluation) | threshold and noise per decision; the noise bandwidth is taken as 1/(2 t_decide), an estimate |
+| comparator | comparator_offset.sp (0.25 mV ramp, 32 mismatch seeds 201 to 232), comparator_noise.sp (.noise at the start of evaluation) | threshold and noise per decision; the noise bandwidth is taken as 1/(2 t_decide), an estimate |
 | search | - | vga_cal's sequence: MSB first, cmp = 1 clears the trial bit, half-step cell after done |
 | noise | benches/noise.sp | the 1 MHz density at 18 dB, white up to fs/2, seeded (seed 4096) where a spectrum needs it |
 | third-order distortion | dc_transfer.sp (closed-loop DC transfer at 18 dB), output_impedance.sp (closed-loop Z_out), stage1.sp (input-pair transfer, schematic OTA cells), open_loop.sp | passive part + OTA part x Z_out(3f)/Z_out(0) + pair cubic on vout/A(f), as phasors (doc/notes/model_hd3.md) |
@@ -220,20 +222,24 @@ also runs at 1.62 V and -40 C for the yield; ss_cold is there already, and ss_ho
 
 | figure | tt | ss_cold | ss_hot | ff_hot | tt, 1.62 V, -40 C | ff_hot, 1.62 V, -40 C |
 |---|---|---|---|---|---|---|
-| SFDR, model (dBc) | 94.56 | 84.92 | 84.37 | 93.81 | 91.94 | 93.45 |
-| SFDR, transistors (dBc) | 95.45 | 84.54 | 84.80 | 96.32 | 92.21 | 94.10 |
-| model less transistors (dB) | -0.89 | +0.38 | -0.43 | -2.51 | -0.27 | -0.65 |
-| SFDR of the 4096-point spectrum with noise (dBc) | 86.47 | 87.30 | 84.39 | 86.00 | 87.80 | 88.37 |
-| SNR of the 4096-point spectrum (dB) | 62.20 | 63.03 | 60.69 | 61.73 | 63.53 | 64.10 |
+| SFDR, model (dBc) | 94.60 | 84.94 | 84.23 | 93.70 | 92.00 | 93.56 |
+| SFDR, transistors (dBc) | 95.50 | 84.59 | 84.79 | 96.26 | 92.30 | 94.22 |
+| model less transistors (dB) | -0.90 | +0.35 | -0.56 | -2.56 | -0.30 | -0.65 |
+| SFDR of the 4096-point spectrum with noise (dBc) | 86.47 | 87.31 | 84.28 | 85.98 | 87.80 | 88.37 |
+| SNR of the 4096-point spectrum (dB) | 62.20 | 63.04 | 60.70 | 61.71 | 63.53 | 64.10 |
 | yield within +-2 mV | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
-| yield within +-1 mV | 0.926 | 0.981 | 0.938 | 0.843 | 0.969 | 0.980 |
-| worst residual (mV) | 1.61 | 1.39 | 1.54 | 1.83 | 1.45 | 1.42 |
-| offset sigma before trim, OTA input (mV) | 0.549 | 0.525 | 0.540 | 0.552 | 0.539 | 0.544 |
-| trim step at the pins (mV) | 0.538 | 0.465 | 0.616 | 0.607 | 0.461 | 0.458 |
-| gain error at 18 dB (dB) | 0.051 | 0.052 | 0.052 | 0.045 | 0.052 | 0.051 |
+| yield within +-1 mV | 0.994 | 1.0 | 0.997 | 0.984 | 1.0 | 1.0 |
+| worst residual (mV) | 1.11 | 1.00 | 1.01 | 1.16 | 0.84 | 0.87 |
+| offset sigma before trim, OTA input (mV) | 0.698 | 0.681 | 0.701 | 0.698 | 0.689 | 0.686 |
+| trim step at the pins (mV) | 0.539 | 0.459 | 0.616 | 0.616 | 0.456 | 0.453 |
+| gain error at 18 dB (dB) | 0.051 | 0.052 | 0.051 | 0.045 | 0.052 | 0.051 |
 
-The transistor cal runs give 20 of 20 within +-1 mV at tt, ss_cold and ff_hot, so the model's
-+-1 mV yield is the more cautious figure. The model bench runs its block decks four at a time,
+The transistor cal runs give 20 of 20 within +-1 mV at tt, ss_cold and ff_hot. The offset
+block's twelve seeds draw on the merged netlist and the wider pair since this run, so they are
+other samples than before: their sigma at tt reads 0.698 mV where the last run read 0.549 mV, and the +-1 mV yield
+0.994 where it read 0.926. With 80 seeds on each netlist the output offset of that block had a
+sigma of 5.64 mV finger by finger and 5.44 mV merged (doc/notes/simulation_time.md), so the
+twelve seeds' spread is sampling spread. The model bench runs its block decks four at a time,
 one ngspice thread each.
 
 ## Calibration logic through the flow
@@ -276,7 +282,7 @@ met3 tracks below them joins the nets that they share.
 | block of vga_core | size (um) | contents |
 |---|---|---|
 | trim DAC and bias | 74.5 x 112.5 | 159 unit fingers (W=1, L=5) in one array of 16 rows, every bit and the bias diode centred on the array, a ring of dummies; steering switches and code inverters in slices; bias mirror row with dummies |
-| OTA | 124.0 x 139.0 | input pair in two crossed rows (BAAB over ABBA, parts of 8 fingers) with end dummies and a p-tap guard ring; cascodes in units of four (ABBABAAB); loads, stage 2 and sinks interdigitated with dummies; nulling resistors with dummy segments; eight Miller MIM units in two rows (p n n p over n p p n) |
+| OTA | 124.0 x 139.0 | input pair in two crossed rows (BAAB over ABBA, parts of 8 fingers) with end dummies, in an isolated p-well (deep n-well, nwell ring on vdd) whose p-tap ring carries the tail; cascodes in units of four (ABBABAAB); loads, stage 2 and sinks interdigitated with dummies; nulling resistors with dummy segments; eight Miller MIM units in two rows (p n n p over n p p n) |
 | CMFB | 41.0 x 36.0 | sense resistors as 8 equal segments each, interleaved, with dummy segments; sense MIM capacitors side by side; error pair, tail and diode loads with dummies |
 
 | vga_fb | vcm_ref | sa_comp |
@@ -297,47 +303,48 @@ are the drawn ones. `make doc/CELL_layout.png` redraws a picture with layout/plo
 ## Crossings
 
 `make crossings` runs cal, sfdr, stb, startup, startup_recovery and headroom through
-`signoff sim signoff/crossings.toml BENCH --corner CORNER --samples 0`, and headroom again at both
-edges of the input CM range. The corners are sf and fs with 1.62 V and -40 C (sf_cold,
-fs_cold), ff with 1.62 V and 85 C (ff_low_hot) and ff with 1.98 V and -40 C (ff_cold), where the
-loop is fastest. signoff records these corners and judges none of them; the limits in the last
-column are the specification's and the project's. The figures below come from the target's own
-command, run side by side outside CI on the design of the results table (2026-12-25, all four
-cells extracted). Three misses are listed in signoff/pending.
+`signoff sim signoff/crossings.toml BENCH --corner CORNER --samples 0`, and headroom and cal again
+at both edges of the input CM range, four runs at a time. The corners are sf and fs with 1.62 V
+and -40 C (sf_cold, fs_cold), ff with 1.62 V and 85 C (ff_low_hot) and ff with 1.98 V and -40 C
+(ff_cold), where the loop is fastest. signoff records these corners and judges none of them; the
+limits in the last column are the specification's and the project's. crossings.toml simulates
+Magic's extraction finger by finger, so these runs also stand beside the merged netlists of
+signoff/vga.toml. The figures below come from the target's own command on the design of the
+results table (2026-12-25, all four cells extracted, 17 minutes of wall time). One miss is listed
+in signoff/pending.
 
 | figure | sf_cold | fs_cold | ff_low_hot | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| cal residual, worst gain, input-referred (mV) | -0.183 | -0.195 | -0.256 | -0.201 | +-2 | extracted |
+| cal residual, worst gain, input-referred (mV) | -0.181 | -0.192 | -0.258 | -0.200 | +-2 | extracted |
+| same, mixer at VDD/2 - 50 mV / + 50 mV (mV) | -0.182 / -0.180 | -0.194 / -0.191 | -0.259 / -0.256 | -0.201 / -0.200 | +-2 | extracted |
 | cal clocks | 52 | 52 | 52 | 52 | <= 64 | extracted |
-| SFDR at 18 dB (dBc) | 94.7 | 84.4 | 83.7 | 105.5 | >= 60 | extracted |
-| phase margin, differential, worst gain, 0 Ohm (deg) | 92.0 | 79.4 | 93.0 | 82.1 | >= 55 | extracted |
-| same, 2.5 kOhm a side (deg) | 84.4 | 70.3 | 85.8 | 73.2 | >= 55 | extracted |
-| same, open input (deg) | 77.0 | 61.9 | 76.9 | 65.4 | >= 55 | extracted |
-| gain margin, worst gain and source (dB) | 11.2 | 15.4 | 16.0 | 16.2 | >= 10 | extracted |
-| phase margin, CM, 0 Ohm and 2.5 kOhm / open (deg) | 75.3 / 73.8 | 60.4 / 57.5 | 72.1 / 70.3 | 64.1 / 61.7 | >= 55 | schematic cells of the core |
-| CM step overshoot, 0 Ohm / open (%) | 4.4 / 5.6 | 11.6 / 17.5 | 5.2 / 7.2 | 9.9 / 13.7 | | extracted |
-| CM settling from enable (us) | 0.598 | 0.607 | 0.602 | 0.580 | <= 1 | extracted |
+| SFDR at 18 dB (dBc) | 93.0 | 84.5 | 83.7 | 105.6 | >= 60 | extracted |
+| phase margin, differential, worst gain, 0 Ohm (deg) | 91.3 | 78.4 | 92.2 | 81.1 | >= 55 | extracted |
+| same, 2.5 kOhm a side (deg) | 83.6 | 69.3 | 85.1 | 72.3 | >= 55 | extracted |
+| same, open input (deg) | 76.4 | 61.1 | 76.0 | 64.6 | >= 55 | extracted |
+| gain margin, worst gain and source (dB) | 11.8 | 15.3 | 16.0 | 16.1 | >= 10 | extracted |
+| phase margin, CM, 0 Ohm and 2.5 kOhm / open (deg) | 76.3 / 75.4 | 62.2 / 60.2 | 72.5 / 71.3 | 64.4 / 62.6 | >= 55 | schematic cells of the core |
+| CM step overshoot, 0 Ohm / open (%) | 4.8 / 5.9 | 11.9 / 17.2 | 5.8 / 7.7 | 10.7 / 14.5 | | extracted |
+| CM settling from enable (us) | 0.593 | 0.627 | 0.593 | 0.570 | <= 1 | extracted |
 | 0 dB recovery from 0 V outputs | 1 | 1 | 1 | 1 | >= 1 | extracted |
-| main tail V_DS, mixer at VDD/2 (V) | 0.259 | 0.197 | 0.324 | 0.405 | >= 0.2 | extracted |
-| same, mixer at VDD/2 - 50 mV / + 50 mV (V) | 0.220 / 0.263 | 0.161 / 0.197 | 0.285 / 0.329 | 0.367 / 0.406 | >= 0.2 | extracted |
-| CMFB tail V_DS (V) | 0.270 | 0.211 | 0.340 | 0.420 | >= 0.2 | extracted |
-| CMFB pair V_DS (V) | 0.474 | 0.802 | 0.796 | 0.898 | >= 0.2 | extracted |
-| output CM less VDD/2, mixer at VDD/2 (mV) | +5.61 | -2.97 | +7.02 | +1.27 | +-10 | extracted |
-| same, mixer at VDD/2 - 50 mV / + 50 mV (mV) | +5.61 / +8.69 | -11.48 / -2.97 | +7.01 / +10.57 | +1.27 / +3.34 | +-10 | extracted |
+| main tail V_DS, mixer at VDD/2 (V) | 0.304 | 0.232 | 0.381 | 0.471 | >= 0.2 | extracted |
+| same, mixer at VDD/2 - 50 mV / + 50 mV (V) | 0.260 / 0.307 | 0.191 / 0.232 | 0.336 / 0.384 | 0.428 / 0.471 | >= 0.2 | extracted |
+| CMFB tail V_DS (V) | 0.269 | 0.211 | 0.339 | 0.419 | >= 0.2 | extracted |
+| CMFB pair V_DS (V) | 0.471 | 0.794 | 0.791 | 0.889 | >= 0.2 | extracted |
+| output CM less VDD/2, mixer at VDD/2 (mV) | +2.91 | -3.47 | +4.36 | -1.26 | +-10 | extracted |
+| same, mixer at VDD/2 - 50 mV / + 50 mV (mV) | +2.91 / +5.76 | -9.39 / -3.47 | +4.36 / +8.04 | -3.36 / -1.26 | +-10 | extracted |
 
-The misses:
-- At fs_cold the main tail has 0.197 V at VDD/2, in calibration mode, where the last run had
-  0.2018 V: the boosted bias takes about 5 mV more V_GS from the pair
-  (doc/notes/calibration_tail_headroom.md). Listed as crossings_tail_headroom.
-- At the low edge of the input CM range fs_cold gives 0.161 V, as ss_cold does in CI
-  (doc/notes/tail_headroom_cm_edges.md).
-- The output CM error leaves +-10 mV at fs_cold with the mixer 50 mV low (-11.5 mV) and at
-  ff_low_hot with the mixer 50 mV high (+10.6 mV). Listed as crossings_cm_error.
+The miss: at fs_cold with the mixer at VDD/2 - 50 mV the main tail has 0.191 V, against 0.2 V.
+The pair already sits in its isolated p-well with the bulk on the tail and is 1.1 times as wide,
+and a wider pair would take open-input phase margin that ff_hot cannot spare (55.9 deg). It is
+listed as crossings_tail_headroom (doc/notes/tail_headroom_cm_edges.md). The output CM error at
+fs_cold with the mixer low, -9.39 mV, is the closest of the CM figures to its limit.
 
 The kit's models scale each corner's threshold shift with the instance's whole W, so a
 schematic line with nf fingers reads differently from the extracted fingers away from tt
-(doc/notes/finger_width_corners.md). At sf_cold every operating point of the stb deck needs
-ngspice's source stepping, so that run takes about nine minutes.
+(doc/notes/finger_width_corners.md). The merged netlists keep each finger's own W, so they read
+as the extracted fingers do. At sf_cold most operating points of the stb deck need ngspice's
+true gmin or source stepping, so that run takes about seven minutes finger by finger.
 
 ## Set-up and use
 
@@ -355,19 +362,18 @@ is signed off. Today every configuration in signoff/ ends SIGNOFF PASS.
 
 What is not met or not built yet is in signoff/pending, which `make test` prints. signoff/vga.toml
 runs beside the four cell configurations, which run one after another; each configuration's log
-is printed whole once all have ended. A whole `.ci/run` took 3231 s on 8 cores with the four
-corners (2026-12-25), while three crossing runs of `make crossings` at the lowest priority ran
-beside it: signoff/vga.toml's spec items 2761 s, with the 64 calibration runs
-(about 2 CPU minutes each, 8 side by side) about 18 minutes of it, and its three faults 435 s,
-most of it the trim fault's model bench at every corner. That is over the 30 minutes aimed at,
-and it stands in signoff/pending as ci_time.
+is printed whole once all have ended. A whole `.ci/run` took 977 s on 8 cores with the four
+corners (2026-12-25, the results table's run): signoff/vga.toml's spec items 840 s, of which the
+72 calibration runs took the first 768 s side by side with the model bench, and its three faults
+103 s. The merged netlists made this run about five times faster per simulation than the 3231 s
+run before them (doc/notes/simulation_time.md).
 
 Outside CI:
 
     make switch   # R_on of the input switch against node voltage, ss, 1.62 V, -40 C
     make blocks   # the comparator and vcm_ref block benches
     make crossings  # cal, sfdr, stb, startup, startup_recovery and headroom at sf and fs, 1.62 V, -40 C, ff, 1.62 V, 85 C and
-                    # ff, 1.98 V, -40 C; headroom at both edges of the input CM range too
+                    # ff, 1.98 V, -40 C; headroom and cal at both edges of the input CM range too (17 minutes)
     make plots    # the datasheet's curves in doc/ from build/signoff/vga/spec (installs matplotlib in build/venv)
 
 ## Records
@@ -404,14 +410,18 @@ Outside CI:
   2026-12-25, other simulations running beside it) missed model_sfdr_agreement at ff_hot
   (-3.40 dB) and output_cm_error_cm_high at ss_hot (10.12 mV), and took 62 minutes for
   signoff/vga.toml. The drivers went to L=0.7 (doc/notes/hot_bandwidth.md).
+- Merged netlists: one cal run at tt took 105 s of wall time in plain ngspice on the netlist
+  that signoff extracts, and 21 s with its identical parallel fingers merged, with the same
+  residual, code and power to the printed digits (kit spinit in the run folder, 2026-12-25).
 - Model bench: 158 to 203 s of wall time a run in CI while its block decks ran one after another
   (2026-12-25). With four side by side, tt and its 1.62 V, -40 C run took 76 s of wall time
   together (`signoff sim signoff/vga.toml model --corner tt`, 2026-12-25).
 - CPU time on the schematic core (2026-12-24, 8 cores, one ngspice thread a run): one cal run at ss_cold,
   `signoff sim signoff/vga.toml cal --corner ss_cold --samples 0`, 29 s; one SFDR run,
   `signoff sim signoff/vga.toml sfdr --corner tt`, 10.6 s.
-- CI: the whole `.ci/run` on a fresh clone with an empty HOME took 3231 s of wall time with
-  the four corners (2026-12-25, results table above, crossing runs beside it). With three corners and all four cells
+- CI: the whole `.ci/run` on a fresh clone with an empty HOME took 977 s of wall time with
+  the four corners and the merged netlists (2026-12-25, results table above), and 3231 s with
+  every finger simulated (2026-12-25, crossing runs beside it). With three corners and all four cells
   drawn it took 1534 s, with only the core drawn 1430 s, before the model and the flow 1147 to
   1343 s, and before the layout 310 s.
 
@@ -420,7 +430,7 @@ Outside CI:
 | folder | contents |
 |---|---|
 | ip/ | SPICE subcircuits, one block a file |
-| layout/ | devices.py, the layer table and device primitives; vga_core.py, vga_fb.py, vcm_ref.py and sa_comp.py, one script a cell (klayout.db); plot_layout.py, the pictures in doc/ |
+| layout/ | devices.py, the layer table and device primitives; vga_core.py, vga_fb.py, vcm_ref.py and sa_comp.py, one script a cell (klayout.db); plot_layout.py, the pictures in doc/; merge_fingers.py, the simulated netlists from Magic's extraction |
 | rtl/ | vga_cal and its d_cosim wrapper, logic and reset benches, Makefile |
 | flow/ | ORFS configuration, SDC and post-CTS repair of vga_cal, run_flow.sh and figures.tcl |
 | benches/ | ngspice decks: ac, stb, startup, startup_recovery, cal, sfdr, noise, trim, headroom, ol_gain, switch, block benches; model/, the model bench's block decks |

@@ -52,10 +52,12 @@ resistance of vga_fb, extracted on its own, adds +0.07 to +0.09 % to the 18 dB r
 to +1.30 % to the 0 dB ratio (about +0.11 dB at ff_hot), whose two units lie 28.8 um apart in
 the drawn array (`signoff run signoff/vga_fb.toml`, all four taps printed).
 
-Every row holds with the mixer's common mode anywhere from VDD/2 - 50 mV to VDD/2 + 50 mV but
-one. At the low edge, at ss, 1.62 V and -40 C, the main tail of the OTA keeps 0.170 V across it
-against the 0.2 V that the project holds it to (row tail_headroom_cm_low, open). The SFDR at
-18 dB at that edge stays above 90 dBc at every corner. At the high edge the input switch at the
+Every row holds with the mixer's common mode anywhere from VDD/2 - 50 mV to VDD/2 + 50 mV. The
+low edge sets the main tail's headroom: at ss, 1.62 V and -40 C it keeps 0.202 V across it
+against the 0.2 V that the project holds it to (row tail_headroom_cm_low), because the input
+pair sits in an isolated p-well with its bulk on the tail. At fs, 1.62 V and -40 C, outside the
+signed-off corners, it keeps 0.191 V. The SFDR at 18 dB at that edge stays above 85 dBc at every
+corner, and the residual offset after calibration moves by less than 3 uV. At the high edge the input switch at the
 OTA input is the part that limits the range. At ss, 1.62 V and -40 C it reads
 61.1 Ohm with its node at VDD/2, 28.8 Ohm at the low edge and 137.9 Ohm at the high edge (`make
 switch`, schematic). Its on-resistance rises steeply above the range (196 Ohm at 0.91 V), and
@@ -76,15 +78,15 @@ all four gains.
 5. At done (52 clocks after reset release in the benches, 5.2 us) cal falls, the half-step cell
    moves the code by half a step, cmp_clk stops, and g_sel follows gain[1:0].
 
-The code is kept until rst_n is asserted again. The output common mode settles within 0.63 us of
+The code is kept until rst_n is asserted again. The output common mode settles within 0.62 us of
 en at the slowest corner (ss_hot).
 
 ## Characteristics
 
-One run made every figure below: `.ci/run` on a fresh clone, 2026-12-25. signoff/vga.toml
-ended SIGNOFF OPEN with one open item (tail_headroom_cm_low, below), and the four cell
-configurations SIGNOFF PASS. "Extracted" means the four cells (vga_core, vga_fb, vcm_ref,
-sa_comp) from their layouts, extracted by Magic with capacitance only; the cal and startup
+One run made every figure below: `.ci/run` on a fresh clone, 2026-12-25. signoff/vga.toml and
+the four cell configurations ended SIGNOFF PASS. "Extracted" means the four cells (vga_core,
+vga_fb, vcm_ref, sa_comp) from their layouts, extracted by Magic with capacitance only and
+simulated with identical parallel fingers merged into one instance; the cal and startup
 benches also carry the kit's sky130_fd_sc_hd buffers between the logic and the IP from their
 schematics. "Model" means nosvel/model.py with its parameters from block runs at the same
 corner. The worst figure is taken over tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high
@@ -96,59 +98,61 @@ unless the row names fewer.
 | residual_offset_yield | share of 20 mismatch samples within +-2 mV after calibration, 1.62 V, -40 C | >= 0.95 | 1.0 | tt, ss_cold, ff_hot | extracted |
 | residual_offset_yield_1mv | same within +-1 mV (stretch) | >= 0.95 | 1.0 | tt, ss_cold, ff_hot | extracted |
 | cal_typical | residual input offset after calibration, worst gain | +-2 mV | -0.230 mV | tt | extracted |
-| cal_corners | same, every corner | +-2 mV | -0.263 mV | ff_hot | extracted |
+| cal_corners | same, every corner | +-2 mV | -0.267 mV | ff_hot | extracted |
 | cal_clocks | clocks from reset release to done | <= 64 | 52 | every corner | extracted |
 | power | supply power after calibration, 18 dB | <= 3 mW | 2.51 mW | tt | extracted |
 | gain_0db | gain error at 100 kHz | +-0.3 dB | -0.013 dB | ff_hot | extracted |
 | gain_6db | gain error at 100 kHz | +-0.3 dB | 0.015 dB | ss_cold | extracted |
 | gain_12db | gain error at 100 kHz | +-0.3 dB | 0.034 dB | ss_cold | extracted |
 | gain_18db | gain error at 100 kHz | +-0.3 dB | 0.051 dB | ss_cold | extracted |
-| bandwidth_18db | -3 dB bandwidth at 18 dB | >= 4 MHz | 4.46 MHz | ss_hot | extracted |
-| sfdr_18db | SFDR, 1.0 Vppd at 332.03125 kHz, 20 MS/s, N = 1024 | >= 60 dBc | 84.5 dBc | ss_cold | extracted |
+| bandwidth_18db | -3 dB bandwidth at 18 dB | >= 4 MHz | 4.48 MHz | ss_hot | extracted |
+| sfdr_18db | SFDR, 1.0 Vppd at 332.03125 kHz, 20 MS/s, N = 1024 | >= 60 dBc | 84.6 dBc | ss_cold | extracted |
 | noise_18db | input noise density at 1 MHz, 18 dB, .noise (stretch) | <= 14 nV/rtHz | 12.9 nV/rtHz | ss_hot | extracted |
-| phase_margin_dm | differential loop at 0 dB, 0 Ohm source | >= 55 deg | 76.3 deg | ff_hot | extracted |
-| phase_margin_cm | CMFB loop, every gain, 0 Ohm and 2.5 kOhm | >= 55 deg | 63.8 deg | ff_hot | schematic cells of the core |
-| cm_settling | output CM within 5 mV, from enable | <= 1 us | 0.626 us | ss_hot | extracted |
-| model_sfdr_agreement | model SFDR less transistor SFDR, same tone and record | +-3 dB | -2.51 dB | ff_hot | model against extracted |
+| phase_margin_dm | differential loop at 0 dB, 0 Ohm source | >= 55 deg | 75.5 deg | ff_hot | extracted |
+| phase_margin_cm | CMFB loop, every gain, 0 Ohm and 2.5 kOhm | >= 55 deg | 63.9 deg | ff_hot | schematic cells of the core |
+| cm_settling | output CM within 5 mV, from enable | <= 1 us | 0.614 us | ss_hot | extracted |
+| model_sfdr_agreement | model SFDR less transistor SFDR, same tone and record | +-3 dB | -2.56 dB | ff_hot | model against extracted |
 | logic_bench | failures of the logic bench | 0 | 0 | RTL | Icarus |
 | logic_reset | unknown outputs after reset | 0 | 0 | RTL | Icarus |
 | flow_setup_slack | worst setup slack, slow and fast, 5% derate | >= 0 ns | 77.571 ns | slow | routed vga_cal |
 | flow_hold_slack | worst hold slack, slow and fast, 5% derate | >= 0 ns | 0.155 ns | fast | routed vga_cal |
 | flow_violations | routing DRC and antenna | 0 | 0 | | routed vga_cal |
-| phase_margin_dm_2k5 | differential loop, 2.5 kOhm source a side, worst gain | >= 55 deg | 66.4 deg | ff_hot, 0 dB | extracted |
-| phase_margin_dm_open | differential loop, open input (1 MOhm a side), worst gain | >= 55 deg | 56.7 deg | ff_hot, 0 dB | extracted |
-| phase_margin_cm_open | CMFB loop, open input, worst gain | >= 55 deg | 60.9 deg | ff_hot, 0 dB | schematic cells of the core |
-| gain_margin_dm | differential loop, worst gain and source | >= 10 dB | 10.7 dB | ss_cold, 0 dB, open input | extracted |
+| phase_margin_dm_2k5 | differential loop, 2.5 kOhm source a side, worst gain | >= 55 deg | 65.7 deg | ff_hot, 0 dB | extracted |
+| phase_margin_dm_open | differential loop, open input (1 MOhm a side), worst gain | >= 55 deg | 55.9 deg | ff_hot, 0 dB | extracted |
+| phase_margin_cm_open | CMFB loop, open input, worst gain | >= 55 deg | 61.7 deg | ff_hot, 0 dB | schematic cells of the core |
+| gain_margin_dm | differential loop, worst gain and source | >= 10 dB | 10.6 dB | ss_cold, 0 dB, open input | extracted |
 | sfdr_18db_cm_low | SFDR at 18 dB, input CM VDD/2 - 50 mV | >= 60 dBc | 85.7 dBc | ss_hot | extracted |
-| sfdr_18db_cm_high | SFDR at 18 dB, input CM VDD/2 + 50 mV | >= 60 dBc | 76.4 dBc | ss_cold | extracted |
+| sfdr_18db_cm_high | SFDR at 18 dB, input CM VDD/2 + 50 mV | >= 60 dBc | 76.5 dBc | ss_cold | extracted |
 | startup_recovery | 0 dB VGA from 0 V outputs recovers | >= 1 | 1 | every corner | extracted |
 | trim_dnl_low, trim_dnl_high | DAC step against the mean step | +-0.5 LSB | -0.052 LSB | ss_cold | extracted |
-| trim_span_low, trim_span_high | code 0 and 63 against the DAC's zero, at the pins | beyond +-12 mV | -14.65, +14.65 mV | ss_cold | extracted |
-| trim_step_typical | mean step at the pins | 0.45 to 0.55 mV | 0.538 mV | tt | extracted |
-| trim_span_low_typical, trim_span_high_typical | span at tt | beyond +-15 mV | -16.94, +16.94 mV | tt | extracted |
-| tail_headroom | V_DS of the main tail | >= 0.2 V | 0.208 V | ss_cold | extracted |
-| tail_headroom_cm_low | same, input CM VDD/2 - 50 mV | >= 0.2 V | 0.170 V, not met | ss_cold | extracted |
-| tail_headroom_cm_high | same, input CM VDD/2 + 50 mV | >= 0.2 V | 0.208 V | ss_cold | extracted |
+| trim_span_low, trim_span_high | code 0 and 63 against the DAC's zero, at the pins | beyond +-12 mV | -14.44, +14.45 mV | ss_cold | extracted |
+| trim_step_typical | mean step at the pins | 0.45 to 0.55 mV | 0.539 mV | tt | extracted |
+| trim_span_low_typical, trim_span_high_typical | span at tt | beyond +-15 mV | -16.96, +16.97 mV | tt | extracted |
+| tail_headroom | V_DS of the main tail | >= 0.2 V | 0.245 V | ss_cold | extracted |
+| tail_headroom_cm_low | same, input CM VDD/2 - 50 mV | >= 0.2 V | 0.202 V | ss_cold | extracted |
+| tail_headroom_cm_high | same, input CM VDD/2 + 50 mV | >= 0.2 V | 0.245 V | ss_cold | extracted |
 | cmfb_tail_headroom | V_DS of the CMFB tail | >= 0.2 V | 0.218 V | ss_cold | extracted |
-| cmfb_pair_headroom | V_DS of the CMFB input devices | >= 0.2 V | 0.581 V | ss_cold | extracted |
-| output_cm_error | output CM less VDD/2 | +-10 mV | +6.27 mV | ff_hot | extracted |
-| output_cm_error_cm_low, _cm_high | same, input CM at VDD/2 - 50 mV and + 50 mV | +-10 mV | -8.01 mV, +9.23 mV | ss_cold, ss_hot | extracted |
-| output_cm_error_mismatch | same, 20 mismatch samples (stretch) | +-10 mV | +14.16 mV, 5 of 20 outside | tt | extracted |
-| gain_mismatch_0db .. _18db | gain error in 20 mismatch samples, tt | +-0.3 dB | 0.081 dB | 18 dB, sample 14 | extracted |
+| cmfb_pair_headroom | V_DS of the CMFB input devices | >= 0.2 V | 0.573 V | ss_cold | extracted |
+| output_cm_error | output CM less VDD/2 | +-10 mV | +2.51 mV | ss_hot | extracted |
+| output_cm_error_cm_low, _cm_high | same, input CM at VDD/2 - 50 mV and + 50 mV | +-10 mV | -6.95 mV, +6.86 mV | ss_cold, ss_hot | extracted |
+| cal_cm_low, cal_cm_high | residual input offset after calibration, input CM at VDD/2 - 50 mV and + 50 mV | +-2 mV | -0.268 mV, -0.266 mV | ff_hot | extracted |
+| output_cm_error_mismatch | same, 20 mismatch samples (stretch) | +-10 mV | +10.72 mV, 1 of 20 outside | tt | extracted |
+| gain_mismatch_0db .. _18db | gain error in 20 mismatch samples, tt | +-0.3 dB | 0.097 dB | 18 dB, sample 19 | extracted |
 | model_offset_yield | 1000 samples within +-2 mV, 1.62 V, -40 C | >= 0.95 | 1.0 | every corner | model |
-| model_offset_yield_1mv | same within +-1 mV (stretch) | >= 0.95 | 0.969 | tt | model |
+| model_offset_yield_1mv | same within +-1 mV (stretch) | >= 0.95 | 1.0 | every corner | model |
 | model_trim_dnl_low, _high | DAC step against the mean, model | +-0.5 LSB | -0.052 LSB | ss_cold | model, levels from the extracted cells |
-| open_loop_gain | open-loop DC gain of the core with the 0 dB load (signoff/vga_core.toml) | >= 60 dB | 62.8 dB | ff_hot | extracted core alone |
+| open_loop_gain | open-loop DC gain of the core with the 0 dB load (signoff/vga_core.toml) | >= 60 dB | 62.5 dB | ff_hot | extracted core alone |
 | fb_ratio_error_18db | 18 dB feedback path over input path, switches included, less 8 (signoff/vga_fb.toml) | +-0.5 % | +0.090 % | ff_hot | extracted vga_fb alone, with wire resistance |
 | comparator_decide_ns | cmp_clk rising to a valid cmp, 1 mV at the output CM (signoff/sa_comp.toml) | <= 20 ns | 5.27 ns | ss_cold | extracted sa_comp alone |
 | vcm_error_mv | vcm less VDD/2 (signoff/vcm_ref.toml) | +-5 mV | +2.71 mV | ff_hot | extracted vcm_ref alone |
 
 The first 22 rows are the specification's and the rest are the project's. The noise figure is
 .noise of the continuous-time amplifier, since ngspice has no periodic noise analysis. vcm sits
-about 2.5 mV above VDD/2 by design, which centres the output CM error over the corners and the
-crossings of the ranges. With mismatch the output CM error spreads further: in 20 samples at tt
-it ran from -8.5 to +14.2 mV, and 5 of them lay beyond +-10 mV. That row is printed only, and
-the cause is not yet analysed. vcm_ref alone has a sigma of 1.5 mV (30 samples at tt, extracted
+about 2.5 mV above VDD/2 by design, and the CMFB's diode loads are 0.925 of the controlled load
+halves, which together centre the output CM error over the corners, the crossings of the ranges
+and both edges of the input CM range. With mismatch the output CM error spreads further: in 20
+samples at tt it ran from -6.5 to +10.7 mV, and one of them lay beyond +-10 mV. That row is
+printed only, and the spread is not yet split between its terms. vcm_ref alone has a sigma of 1.5 mV (30 samples at tt, extracted
 vcm_ref), and vcm_error_mv is judged at nominal only.
 
 Two rows hold at fewer corners by their definition in the specification's lock: the
@@ -162,10 +166,10 @@ bench, extracted, at 18 dB referred to the pins):
 
 | corner | step (mV) | span (mV) |
 |---|---|---|
-| tt | 0.538 | -16.94 to +16.94 |
-| ss_cold | 0.465 | -14.65 to +14.65 |
+| tt | 0.539 | -16.96 to +16.97 |
+| ss_cold | 0.459 | -14.44 to +14.45 |
 | ss_hot | 0.616 | -19.40 to +19.41 |
-| ff_hot | 0.607 | -19.13 to +19.14 |
+| ff_hot | 0.616 | -19.42 to +19.42 |
 
 ### Stability against the source
 
@@ -176,21 +180,21 @@ gains unless named:
 
 | corner | 0 Ohm | 2.5 kOhm | open input | 18 dB, open input | CM, open input | gain margin | CM step overshoot, 0 Ohm / open | CM step settling to 1%, 0 Ohm / open |
 |---|---|---|---|---|---|---|---|---|
-| tt | 88.4 | 80.5 | 72.1 | 72.4 | 66.6 | 15.8 dB | 6.9 / 9.8 % | 124 / 165 ns |
-| ss_cold | 95.3 | 87.6 | 80.0 | 89.6 | 71.2 | 10.7 dB | 4.9 / 6.6 % | 135 / 134 ns |
-| ss_hot | 94.9 | 87.8 | 77.4 | 77.4 | 70.6 | 14.7 dB | 4.8 / 6.8 % | 157 / 157 ns |
-| ff_hot | 76.3 | 66.4 | 56.7 | 58.1 | 60.9 | 18.1 dB | 9.5 / 14.2 % | 168 / 174 ns |
+| tt | 87.4 | 79.6 | 71.0 | 71.0 | 67.9 | 15.7 dB | 7.6 / 10.4 % | 119 / 160 ns |
+| ss_cold | 94.6 | 87.2 | 79.8 | 88.4 | 73.6 | 10.6 dB | 5.2 / 6.7 % | 129 / 128 ns |
+| ss_hot | 93.8 | 86.8 | 76.1 | 76.1 | 72.6 | 14.8 dB | 5.2 / 7.1 % | 152 / 151 ns |
+| ff_hot | 75.5 | 65.7 | 55.9 | 56.9 | 61.7 | 18.1 dB | 10.4 / 15.1 % | 164 / 167 ns |
 
 At the crossings of the ranges (`make crossings`, outside CI, extracted cells), the worst gain
-with an open input gave 77.0 deg at sf, 1.62 V, -40 C, 61.9 deg at fs, 1.62 V, -40 C, 76.9 deg
-at ff, 1.62 V, 85 C and 65.4 deg at ff, 1.98 V, -40 C. The gain margin was 11.2 dB or more, and
-the CM loop with an open input 57.5 deg or more (fs, 1.62 V, -40 C).
+with an open input gave 76.4 deg at sf, 1.62 V, -40 C, 61.1 deg at fs, 1.62 V, -40 C, 76.0 deg
+at ff, 1.62 V, 85 C and 64.6 deg at ff, 1.98 V, -40 C. The gain margin was 11.8 dB or more, and
+the CM loop with an open input 60.2 deg or more (fs, 1.62 V, -40 C).
 
 ## Curves
 
 Gain against frequency at the four gains (extracted cells). The -3 dB bandwidth falls from the
-low gains to 18 dB, and it is lowest at ss_hot: 13.3, 8.4, 6.3 and 4.5 MHz at 0, 6, 12 and
-18 dB there, against 25.1, 14.1, 10.0 and 7.1 MHz at ff_hot (read from the ac sweep at 40
+low gains to 18 dB, and it is lowest at ss_hot: 12.9, 8.3, 6.2 and 4.5 MHz at 0, 6, 12 and
+18 dB there, against 24.5, 14.1, 9.9 and 6.7 MHz at ff_hot (read from the ac sweep at 40
 points a decade). The lead capacitors set a closed-loop pole near 1/(2 pi R_f C_lead) at every
 gain, so the low gains do not reach the unity-gain bandwidth of the loop:
 
@@ -220,7 +224,7 @@ doc/plots.py draws these from the run's outputs (`make plots`).
 
 | cell | size (um) | drawn as |
 |---|---|---|
-| vga_core | 245.5 x 155.4 | input pair a common centroid of two crossed rows with end dummies; trim DAC one array of unit fingers with every bit centred |
+| vga_core | 245.5 x 155.4 | input pair a common centroid of two crossed rows with end dummies, in an isolated p-well tied to its tail; trim DAC one array of unit fingers with every bit centred |
 | vga_fb | 193.0 x 72.0 | both sides' twenty units in one interdigitated row with end dummies, each string centred on its input unit; switches beside the OTA-input edge; lead capacitors in one row |
 | vcm_ref | 61.0 x 39.5 | divider halves interleaved with end dummies; MIM filter beside them |
 | sa_comp | 30.4 x 26.0 | input pair in two crossed rows with dummies; latch mirrored about the cell's axis |

@@ -9,5 +9,10 @@ its gain is near gm_pair / gm_diode, and the offset of its pair and the mismatch
 fixed and the controlled load halves would reach the output CM with little loop gain to shrink
 them. No run has yet split the spread between these terms.
 
+With the input pair's bulk on the tail and the CMFB diodes at 0.925 of the controlled halves
+(doc/notes/tail_headroom_cm_edges.md), the nominal error runs from -1.5 to +2.5 mV over the
+four corners, and the same 20 samples at tt give -6.5 to +10.7 mV with one beyond +-10 mV (CI
+run of 2026-12-25, merged netlists). The spread itself did not change much; the mean moved.
+
 Not yet mended. A CMFB amplifier with more gain, or larger CMFB devices, is the next step; the
 item stands in signoff/pending as output_cm_mismatch.
