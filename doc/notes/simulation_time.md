@@ -45,3 +45,14 @@ draw the spread of one finger.
 
 The cell configurations (vga_core.toml, vga_fb.toml, sa_comp.toml, vcm_ref.toml) and `make
 crossings` still simulate signoff's own extraction, finger by finger.
+
+## Model bench seeds
+
+The merged netlists draw fewer mismatch samples, so every seed gives other samples than before.
+In the first CI run on them the model's eight comparator seeds (201 to 208) gave an offset sigma
+of 0.19 mV, against 1.16 mV from the same seeds finger by finger and the 1.2 mV that the pair is
+sized for. The pair's threshold difference over those eight seeds was 0.2 to 1.5 mV, all of one
+sign, while seeds 301 to 310 gave -2.3 to +2.0 mV on the merged netlist, and the comparator
+offset over seeds 209 to 232 had a sigma of 1.59 mV. The model's residuals then sat between 0
+and 0.8 mV while the transistor samples reached -0.95 mV. The model bench now takes the
+comparator's spread from 32 seeds (201 to 232).
