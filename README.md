@@ -72,7 +72,7 @@ at six clocks a bit, holds the code after done, stops cmp_clk and then lets g_se
 ## Results
 
 Run: `.ci/run` on a fresh clone with an empty HOME and the shared folder beside it, 2026-12-25,
-in 977 s. signoff/vga.toml ends SIGNOFF PASS, with 51 of 51 spec items met and 3 of 3 faults
+in 1045 s. signoff/vga.toml ends SIGNOFF PASS, with 51 of 51 spec items met and 3 of 3 faults
 caught, and the four cell configurations end SIGNOFF PASS. In signoff/vga.toml all four cells
 (vga_core, vga_fb, vcm_ref and sa_comp) run from their layouts, extracted by Magic with
 capacitance only, with every group of identical parallel fingers merged into one card (`make
@@ -136,7 +136,7 @@ Project rows, same run (signoff/vga.toml unless named):
 | cal_cm_low, cal_cm_high | residual input offset after calibration, mixer CM at VDD/2 -+ 50 mV | -2 to 2 mV | -0.268 mV (ff_hot, low edge), -0.266 mV (ff_hot, high edge) | met | extracted, kit buffers from schematic |
 | gain_mismatch_0db .. _18db | gain error in 20 mismatch samples, tt | +-0.3 dB | 0.097 dB (18 dB, sample 19) | met | extracted |
 | model_offset_yield | model: share of 1000 samples within +-2 mV, 1.62 V, -40 C | >= 0.95 | 1.0 (all corners) | met | model |
-| model_offset_yield_1mv | same within +-1 mV (stretch) | >= 0.95 | 1.0 (all corners) | met | model |
+| model_offset_yield_1mv | same within +-1 mV (stretch) | >= 0.95 | 0.965 (ss_cold) | met | model |
 | model_trim_dnl_low, _high | DAC step against the mean step, as the model reads it | +-0.5 LSB | -0.052 LSB (ss_cold) | met | model, levels from the extracted cells |
 | open_loop_gain (vga_core.toml) | open-loop DC gain with the 0 dB load | >= 60 dB | 62.5 dB (ff_hot) | met | extracted core alone |
 | fb_ratio_error_18db (vga_fb.toml) | feedback path at the 18 dB tap over the input path, switches included, less 8 | +-0.5 % | +0.090 % (ff_hot) | met | extracted vga_fb alone, with wire resistance |
@@ -228,18 +228,20 @@ also runs at 1.62 V and -40 C for the yield; ss_cold is there already, and ss_ho
 | SFDR of the 4096-point spectrum with noise (dBc) | 86.47 | 87.31 | 84.28 | 85.98 | 87.80 | 88.37 |
 | SNR of the 4096-point spectrum (dB) | 62.20 | 63.04 | 60.70 | 61.71 | 63.53 | 64.10 |
 | yield within +-2 mV | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
-| yield within +-1 mV | 0.994 | 1.0 | 0.997 | 0.984 | 1.0 | 1.0 |
-| worst residual (mV) | 1.11 | 1.00 | 1.01 | 1.16 | 0.84 | 0.87 |
+| yield within +-1 mV | 0.973 | 0.965 | 0.960 | 0.941 | 0.981 | 0.981 |
+| worst residual (mV) | 1.60 | 1.54 | 1.58 | 1.84 | 1.34 | 1.33 |
 | offset sigma before trim, OTA input (mV) | 0.698 | 0.681 | 0.701 | 0.698 | 0.689 | 0.686 |
 | trim step at the pins (mV) | 0.539 | 0.459 | 0.616 | 0.616 | 0.456 | 0.453 |
 | gain error at 18 dB (dB) | 0.051 | 0.052 | 0.051 | 0.045 | 0.052 | 0.051 |
 
-The transistor cal runs give 20 of 20 within +-1 mV at tt, ss_cold and ff_hot. The offset
-block's twelve seeds draw on the merged netlist and the wider pair since this run, so they are
-other samples than before: their sigma at tt reads 0.698 mV where the last run read 0.549 mV, and the +-1 mV yield
-0.994 where it read 0.926. With 80 seeds on each netlist the output offset of that block had a
-sigma of 5.64 mV finger by finger and 5.44 mV merged (doc/notes/simulation_time.md), so the
-twelve seeds' spread is sampling spread. The model bench runs its block decks four at a time,
+The transistor cal runs give 20 of 20 within +-1 mV at tt, ss_cold and ff_hot, so the model's
++-1 mV yield is the more cautious figure. The model takes the comparator's offset spread from 32
+seeds (1.45 to 1.85 mV over the columns). Eight seeds gave 0.19 mV in one run on the merged
+netlists, and the model's residuals then missed the transistors' spread
+(doc/notes/simulation_time.md). The offset block's twelve seeds give 0.68 to 0.70 mV, where the
+runs finger by finger gave 0.53 to 0.55 mV; with 80 seeds on each netlist that block's output
+offset had a sigma of 5.64 mV finger by finger and 5.44 mV merged, so the twelve seeds' spread
+is sampling spread. The model bench runs its block decks four at a time,
 one ngspice thread each.
 
 ## Calibration logic through the flow
@@ -362,11 +364,11 @@ is signed off. Today every configuration in signoff/ ends SIGNOFF PASS.
 
 What is not met or not built yet is in signoff/pending, which `make test` prints. signoff/vga.toml
 runs beside the four cell configurations, which run one after another; each configuration's log
-is printed whole once all have ended. A whole `.ci/run` took 977 s on 8 cores with the four
-corners (2026-12-25, the results table's run): signoff/vga.toml's spec items 840 s, of which the
-72 calibration runs took the first 768 s side by side with the model bench, and its three faults
-103 s. The merged netlists made this run about five times faster per simulation than the 3231 s
-run before them (doc/notes/simulation_time.md).
+is printed whole once all have ended. A whole `.ci/run` took 1045 s on 8 cores with the four
+corners (2026-12-25, the results table's run): signoff/vga.toml's spec items 886 s, most of it
+the 72 calibration runs side by side with the model bench, and its three faults 128 s. The
+merged netlists made each simulation about five times faster than in the 3231 s run before them
+(doc/notes/simulation_time.md).
 
 Outside CI:
 
@@ -419,8 +421,9 @@ Outside CI:
 - CPU time on the schematic core (2026-12-24, 8 cores, one ngspice thread a run): one cal run at ss_cold,
   `signoff sim signoff/vga.toml cal --corner ss_cold --samples 0`, 29 s; one SFDR run,
   `signoff sim signoff/vga.toml sfdr --corner tt`, 10.6 s.
-- CI: the whole `.ci/run` on a fresh clone with an empty HOME took 977 s of wall time with
-  the four corners and the merged netlists (2026-12-25, results table above), and 3231 s with
+- CI: the whole `.ci/run` on a fresh clone with an empty HOME took 1045 s of wall time with
+  the four corners and the merged netlists (2026-12-25, results table above; 977 s in the run
+  before it with eight comparator seeds in the model bench), and 3231 s with
   every finger simulated (2026-12-25, crossing runs beside it). With three corners and all four cells
   drawn it took 1534 s, with only the core drawn 1430 s, before the model and the flow 1147 to
   1343 s, and before the layout 310 s.

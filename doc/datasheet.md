@@ -139,7 +139,7 @@ unless the row names fewer.
 | output_cm_error_mismatch | same, 20 mismatch samples (stretch) | +-10 mV | +10.72 mV, 1 of 20 outside | tt | extracted |
 | gain_mismatch_0db .. _18db | gain error in 20 mismatch samples, tt | +-0.3 dB | 0.097 dB | 18 dB, sample 19 | extracted |
 | model_offset_yield | 1000 samples within +-2 mV, 1.62 V, -40 C | >= 0.95 | 1.0 | every corner | model |
-| model_offset_yield_1mv | same within +-1 mV (stretch) | >= 0.95 | 1.0 | every corner | model |
+| model_offset_yield_1mv | same within +-1 mV (stretch) | >= 0.95 | 0.965 | ss_cold | model |
 | model_trim_dnl_low, _high | DAC step against the mean, model | +-0.5 LSB | -0.052 LSB | ss_cold | model, levels from the extracted cells |
 | open_loop_gain | open-loop DC gain of the core with the 0 dB load (signoff/vga_core.toml) | >= 60 dB | 62.5 dB | ff_hot | extracted core alone |
 | fb_ratio_error_18db | 18 dB feedback path over input path, switches included, less 8 (signoff/vga_fb.toml) | +-0.5 % | +0.090 % | ff_hot | extracted vga_fb alone, with wire resistance |
