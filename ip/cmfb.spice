@@ -11,7 +11,7 @@ XCsn outn vocm sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 * that it shares with the DM loop. A mirror load put a second pole near 1 MHz and the
 * loop rang. The diodes are 0.925 of the controlled load halves, so at zero CM error each
 * half carries 8% more than its diode, which is what the bulk-tied pair takes from the
-* higher tail. Equal widths left the output CM 7 to 18 mV high.
+* higher tail. Equal widths left the output CM 5 to 16 mV high.
 XMc1 vctrl vocm tcm vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=80 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 ; LVT and wide, keeps the tail 0.2 V above vss cold
 XMc2 dcm vcm tcm vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=80 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
 XMc3 tcm nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; 59 uA, 5 units

@@ -60,6 +60,9 @@ def main():
     if not lines or "extracted by Magic" not in lines[0]:
         print(f"{source}: not a netlist extracted by Magic", file=sys.stderr)
         return 1
+    if any(line.startswith("+") for line in lines):
+        print(f"{source}: continuation lines, which the merge does not read", file=sys.stderr)
+        return 1
     text, fingers, cards = merge(lines)
     if not cards:
         print(f"{source}: no transistors", file=sys.stderr)
