@@ -10,6 +10,7 @@ Nosvel VGA gain error at 100 kHz and bandwidth at 18 dB
 .include ../ip/sa_comp.spice
 .include ../ip/vga.spice
 .param vdd=1.8
+.param cm_shift=0
 .options num_threads=1
 
 * SUPPLY AND BIAS
@@ -20,9 +21,9 @@ Ib12 vdd ib12 10u
 Ib18 vdd ib18 10u
 
 * INPUT
-* Mixer output, 50 Ohm a side, common mode VDD/2.
-Vsp sp 0 {vdd/2} ac 0.5
-Vsn sn 0 {vdd/2} ac 0.5 180
+* Mixer output, 50 Ohm a side, common mode VDD/2. cm_shift moves the common mode.
+Vsp sp 0 {vdd/2+cm_shift} ac 0.5
+Vsn sn 0 {vdd/2+cm_shift} ac 0.5 180
 Rsp0 sp in0p 50
 Rsn0 sn in0n 50
 Rsp6 sp in6p 50

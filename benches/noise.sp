@@ -10,6 +10,7 @@ Nosvel VGA input-referred noise at 18 dB
 .include ../ip/sa_comp.spice
 .include ../ip/vga.spice
 .param vdd=1.8
+.param cm_shift=0
 .options num_threads=1
 
 * SUPPLY AND BIAS
@@ -17,11 +18,11 @@ Vdd vdd 0 {vdd}
 Ib vdd ibias 10u
 
 * INPUT
-* One source drives both pins in antiphase. The 50 Ohm source resistors are noiseless,
-* so the figure holds the VGA alone.
-Vin sp 0 {vdd/2} ac 1
+* One source drives both pins in antiphase about VDD/2 + cm_shift. The 50 Ohm source
+* resistors are noiseless, so the figure holds the VGA alone.
+Vin sp 0 {vdd/2+cm_shift} ac 1
 Eneg sn 0 vcmref sp 1
-Vref vcmref 0 {vdd}
+Vref vcmref 0 {vdd+2*cm_shift}
 Rsp sp vinp 50 noisy=0
 Rsn sn vinn 50 noisy=0
 
