@@ -72,7 +72,7 @@ at six clocks a bit, holds the code after done, stops cmp_clk and then lets g_se
 ## Results
 
 Run: `.ci/run` on a fresh clone with an empty HOME and the shared folder beside it, 2026-12-25,
-in 1045 s. signoff/vga.toml ends SIGNOFF PASS, with 51 of 51 spec items met and 3 of 3 faults
+in 1084 s. signoff/vga.toml ends SIGNOFF PASS, with 53 of 53 spec items met and 3 of 3 faults
 caught, and the four cell configurations end SIGNOFF PASS. In signoff/vga.toml all four cells
 (vga_core, vga_fb, vcm_ref and sa_comp) run from their layouts, extracted by Magic with
 capacitance only, with every group of identical parallel fingers merged into one card (`make
@@ -133,6 +133,8 @@ Project rows, same run (signoff/vga.toml unless named):
 | output_cm_error | output CM less VDD/2 | +-10 mV | +2.51 mV (ss_hot) | met | extracted |
 | output_cm_error_cm_low, _cm_high | same, mixer CM at VDD/2 -+ 50 mV | +-10 mV | -6.95 mV (ss_cold, low edge), +6.86 mV (ss_hot, high edge) | met | extracted |
 | output_cm_error_mismatch | same, 20 mismatch samples, tt (stretch, printed only) | +-10 mV | +10.72 mV (sample 9), 1 of 20 outside | missed, listed | extracted |
+| bandwidth_18db_cm_low, _cm_high | -3 dB bandwidth at 18 dB, mixer CM at VDD/2 -+ 50 mV | >= 4 MHz | 4.44 MHz (ss_hot, low edge), 4.51 MHz (ss_hot, high edge) | met | extracted |
+| noise_18db_cm_low, _cm_high | input noise at 1 MHz, 18 dB, mixer CM at VDD/2 -+ 50 mV (stretch) | <= 14 nV/rtHz | 12.87, 12.88 (ss_hot) | met | extracted |
 | cal_cm_low, cal_cm_high | residual input offset after calibration, mixer CM at VDD/2 -+ 50 mV | -2 to 2 mV | -0.268 mV (ff_hot, low edge), -0.266 mV (ff_hot, high edge) | met | extracted, kit buffers from schematic |
 | gain_mismatch_0db .. _18db | gain error in 20 mismatch samples, tt | +-0.3 dB | 0.097 dB (18 dB, sample 19) | met | extracted |
 | model_offset_yield | model: share of 1000 samples within +-2 mV, 1.62 V, -40 C | >= 0.95 | 1.0 (all corners) | met | model |
@@ -364,9 +366,9 @@ is signed off. Today every configuration in signoff/ ends SIGNOFF PASS.
 
 What is not met or not built yet is in signoff/pending, which `make test` prints. signoff/vga.toml
 runs beside the four cell configurations, which run one after another; each configuration's log
-is printed whole once all have ended. A whole `.ci/run` took 1045 s on 8 cores with the four
-corners (2026-12-25, the results table's run): signoff/vga.toml's spec items 886 s, most of it
-the 72 calibration runs side by side with the model bench, and its three faults 128 s. The
+is printed whole once all have ended. A whole `.ci/run` took 1084 s on 8 cores with the four
+corners (2026-12-25, the results table's run): signoff/vga.toml's spec items 908 s, most of it
+the 72 calibration runs side by side with the model bench, and its three faults 144 s. The
 merged netlists made each simulation about five times faster than in the 3231 s run before them
 (doc/notes/simulation_time.md).
 
@@ -421,9 +423,10 @@ Outside CI:
 - CPU time on the schematic core (2026-12-24, 8 cores, one ngspice thread a run): one cal run at ss_cold,
   `signoff sim signoff/vga.toml cal --corner ss_cold --samples 0`, 29 s; one SFDR run,
   `signoff sim signoff/vga.toml sfdr --corner tt`, 10.6 s.
-- CI: the whole `.ci/run` on a fresh clone with an empty HOME took 1045 s of wall time with
-  the four corners and the merged netlists (2026-12-25, results table above; 977 s in the run
-  before it with eight comparator seeds in the model bench), and 3231 s with
+- CI: the whole `.ci/run` on a fresh clone with an empty HOME took 1084 s of wall time with
+  the four corners and the merged netlists (2026-12-25, results table above; 977 s in an
+  earlier run with eight comparator seeds in the model bench and no ac or noise runs at the
+  edges of the input CM range), and 3231 s with
   every finger simulated (2026-12-25, crossing runs beside it). With three corners and all four cells
   drawn it took 1534 s, with only the core drawn 1430 s, before the model and the flow 1147 to
   1343 s, and before the layout 310 s.

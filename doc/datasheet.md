@@ -56,8 +56,9 @@ Every row holds with the mixer's common mode anywhere from VDD/2 - 50 mV to VDD/
 low edge sets the main tail's headroom: at ss, 1.62 V and -40 C it keeps 0.202 V across it
 against the 0.2 V that the project holds it to (row tail_headroom_cm_low), because the input
 pair sits in an isolated p-well with its bulk on the tail. At fs, 1.62 V and -40 C, outside the
-signed-off corners, it keeps 0.191 V. The SFDR at 18 dB at that edge stays above 85 dBc at every
-corner, and the residual offset after calibration moves by less than 3 uV. At the high edge the input switch at the
+signed-off corners, it keeps 0.191 V. At either edge the 18 dB bandwidth is 4.44 MHz or more
+(ss_hot), the SFDR at 18 dB at the low edge stays above 85 dBc at every corner, the noise moves
+by under 0.02 nV/rtHz, and the residual offset after calibration moves by less than 3 uV. At the high edge the input switch at the
 OTA input is the part that limits the range. At ss, 1.62 V and -40 C it reads
 61.1 Ohm with its node at VDD/2, 28.8 Ohm at the low edge and 137.9 Ohm at the high edge (`make
 switch`, schematic). Its on-resistance rises steeply above the range (196 Ohm at 0.91 V), and
@@ -135,6 +136,8 @@ unless the row names fewer.
 | cmfb_pair_headroom | V_DS of the CMFB input devices | >= 0.2 V | 0.573 V | ss_cold | extracted |
 | output_cm_error | output CM less VDD/2 | +-10 mV | +2.51 mV | ss_hot | extracted |
 | output_cm_error_cm_low, _cm_high | same, input CM at VDD/2 - 50 mV and + 50 mV | +-10 mV | -6.95 mV, +6.86 mV | ss_cold, ss_hot | extracted |
+| bandwidth_18db_cm_low, _cm_high | -3 dB bandwidth at 18 dB, input CM at VDD/2 - 50 mV and + 50 mV | >= 4 MHz | 4.44 MHz, 4.51 MHz | ss_hot | extracted |
+| noise_18db_cm_low, _cm_high | input noise density at 1 MHz, 18 dB, input CM at the edges (stretch) | <= 14 nV/rtHz | 12.87, 12.88 nV/rtHz | ss_hot | extracted |
 | cal_cm_low, cal_cm_high | residual input offset after calibration, input CM at VDD/2 - 50 mV and + 50 mV | +-2 mV | -0.268 mV, -0.266 mV | ff_hot | extracted |
 | output_cm_error_mismatch | same, 20 mismatch samples (stretch) | +-10 mV | +10.72 mV, 1 of 20 outside | tt | extracted |
 | gain_mismatch_0db .. _18db | gain error in 20 mismatch samples, tt | +-0.3 dB | 0.097 dB | 18 dB, sample 19 | extracted |
