@@ -85,7 +85,7 @@ CROSSINGS := cal sfdr stb startup startup_recovery headroom
 CROSSING_CORNERS := sf_cold fs_cold ff_low_hot ff_cold
 CROSSING_JOBS := $(foreach bench,$(CROSSINGS),$(foreach corner,$(CROSSING_CORNERS),$(bench):$(corner):0)) \
   $(foreach bench,headroom cal,$(foreach corner,$(CROSSING_CORNERS),$(bench):$(corner):-0.05 $(bench):$(corner):0.05))
-crossings: cosim simulated $(VENV)/bin/pytest
+crossings: cosim gds $(VENV)/bin/pytest
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@printf '%s\n' $(CROSSING_JOBS) | tr ':' ' ' | PATH=$(abspath $(VENV))/bin:$$PATH xargs -P 4 -L 1 sh -c \
 	  'at=""; [ "$$2" = 0 ] || at="--at cm_shift=$$2"; run=build/crossings/$$0_$$1_$$2; \
