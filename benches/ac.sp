@@ -35,10 +35,10 @@ Rsn18 sn in18n 50
 
 * ONE VGA A GAIN
 * Trim at mid-scale, comparator clock tied low.
-X0 in0p in0n o0p o0n ib0 vdd vdd 0 0 0 0 0 0 0 0 0 vdd 0 c0 vdd 0 vga
-X6 in6p in6n o6p o6n ib6 vdd 0 vdd 0 0 0 0 0 0 0 0 vdd 0 c6 vdd 0 vga
-X12 in12p in12n o12p o12n ib12 vdd 0 0 vdd 0 0 0 0 0 0 0 vdd 0 c12 vdd 0 vga
-X18 in18p in18n o18p o18n ib18 vdd 0 0 0 vdd 0 0 0 0 0 0 vdd 0 c18 vdd 0 vga
+X0 in0p in0n o0p o0n ib0 vdd vdd 0 0 0 0 0 0 0 0 0 vdd vdd 0 c0 vdd 0 vga
+X6 in6p in6n o6p o6n ib6 vdd 0 vdd 0 0 0 0 0 0 0 0 vdd vdd 0 c6 vdd 0 vga
+X12 in12p in12n o12p o12n ib12 vdd 0 0 vdd 0 0 0 0 0 0 0 vdd vdd 0 c12 vdd 0 vga
+X18 in18p in18n o18p o18n ib18 vdd 0 0 0 vdd 0 0 0 0 0 0 vdd vdd 0 c18 vdd 0 vga
 
 * LOADS
 C0p o0p 0 2p

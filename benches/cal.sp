@@ -53,13 +53,15 @@ Xbg0 g0_r 0 0 vdig vdig gain0 sky130_fd_sc_hd__buf_2
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n
 .model cal_logic d_cosim simulation="$ROOT/build/vga_cal_cosim.so"
 Xbcmp cmp 0 0 vdig vdig cmp_b sky130_fd_sc_hd__buf_2
-a_in [clk rst_n en gain1 gain0 cmp_b] [clk_d rst_n_d en_d gain1_d gain0_d cmp_d] to_digital
-a_cal [cmp_d gain1_d gain0_d en_d rst_n_d clk_d]
-+ [done_d cmp_clk_d cal_d g_sel3_d g_sel2_d g_sel1_d g_sel0_d
+Vtrack track 0 0
+a_in [clk rst_n en gain1 gain0 cmp_b track] [clk_d rst_n_d en_d gain1_d gain0_d cmp_d track_d]
++ to_digital
+a_cal [track_d cmp_d gain1_d gain0_d en_d rst_n_d clk_d]
++ [trim_half_d done_d cmp_clk_d cal_d g_sel3_d g_sel2_d g_sel1_d g_sel0_d
 + trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] cal_logic
-a_out [done_d cmp_clk_d cal_d g_sel3_d g_sel2_d g_sel1_d g_sel0_d
+a_out [trim_half_d done_d cmp_clk_d cal_d g_sel3_d g_sel2_d g_sel1_d g_sel0_d
 + trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
-+ [done cmp_clk_l cal_l g_sel3_l g_sel2_l g_sel1_l g_sel0_l
++ [trim_half_l done cmp_clk_l cal_l g_sel3_l g_sel2_l g_sel1_l g_sel0_l
 + trim5_l trim4_l trim3_l trim2_l trim1_l trim0_l] to_analog
 Xbcc cmp_clk_l 0 0 vdig vdig cmp_clk sky130_fd_sc_hd__buf_2
 Xbcal cal_l 0 0 vdig vdig cal sky130_fd_sc_hd__buf_2
@@ -73,10 +75,11 @@ Xbt3 trim3_l 0 0 vdig vdig trim3 sky130_fd_sc_hd__buf_2
 Xbt2 trim2_l 0 0 vdig vdig trim2 sky130_fd_sc_hd__buf_2
 Xbt1 trim1_l 0 0 vdig vdig trim1 sky130_fd_sc_hd__buf_2
 Xbt0 trim0_l 0 0 vdig vdig trim0 sky130_fd_sc_hd__buf_2
+Xbth trim_half_l 0 0 vdig vdig trim_half sky130_fd_sc_hd__buf_2
 
 * VGA
 Xvga vinp vinn voutp voutn ibias en g_sel0 g_sel1 g_sel2 g_sel3 cal
-+ trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp vdd 0 vga
++ trim0 trim1 trim2 trim3 trim4 trim5 trim_half cmp_clk cmp vdd 0 vga
 Cp voutp 0 2p
 Cn voutn 0 2p
 

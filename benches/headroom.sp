@@ -29,10 +29,10 @@ Rcn sn icn 50
 * Trim at mid-scale. The cells are placed one by one, so that the probes below reach into
 * vga_core by its instance name on the schematic and on the extracted core alike. The
 * comparator draws no DC current and is left out.
-Xcore18 x18p x18n o18p o18n vcm18 ib18 vdd 0 0 0 0 0 vdd 0 vdd 0 vga_core
+Xcore18 x18p x18n o18p o18n vcm18 ib18 vdd 0 0 0 0 0 vdd vdd vdd 0 vga_core
 Xfb18 i18p i18n x18p x18n o18p o18n 0 0 0 vdd 0 vdd 0 vga_fb
 Xref18 vdd vcm18 vdd 0 vcm_ref
-Xcorec xcp xcn ocp ocn vcmc ibc vdd 0 0 0 0 0 vdd vdd vdd 0 vga_core
+Xcorec xcp xcn ocp ocn vcmc ibc vdd 0 0 0 0 0 vdd 0 vdd 0 vga_core
 Xfbc icp icn xcp xcn ocp ocn 0 0 0 vdd vdd vdd 0 vga_fb
 Xrefc vdd vcmc vdd 0 vcm_ref
 C18p o18p 0 2p

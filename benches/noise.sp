@@ -28,7 +28,7 @@ Rsn sn vinn 50 noisy=0
 
 * VGA AT 18 DB
 Xvga vinp vinn voutp voutn ibias vdd 0 0 0 vdd 0
-+ 0 0 0 0 0 vdd 0 cmp vdd 0 vga
++ 0 0 0 0 0 vdd vdd 0 cmp vdd 0 vga
 Cp voutp 0 2p
 Cn voutn 0 2p
 

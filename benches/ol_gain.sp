@@ -25,7 +25,7 @@ Rfp outp inn 100Meg
 Rfn outn inp 100Meg
 
 * CORE AT MID-SCALE TRIM
-Xcore inp inn outp outn vcm ibias vdd 0 0 0 0 0 vdd 0 vdd 0 vga_core
+Xcore inp inn outp outn vcm ibias vdd 0 0 0 0 0 vdd vdd vdd 0 vga_core
 
 * The outputs, inputs and stage-1 outputs start near mid-supply, away from the dead state with
 * the outputs at 0 V (startup.sp); without them the operating point at tt needs ngspice's

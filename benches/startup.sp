@@ -37,9 +37,9 @@ Rcp sp icp 50
 Rcn sn icn 50
 
 * VGA AT 0 DB
-X0 i0p i0n o0p o0n ib0 en vdd 0 0 0 0 0 0 0 0 0 vdd 0 c0 vdd 0 vga
+X0 i0p i0n o0p o0n ib0 en vdd 0 0 0 0 0 0 0 0 0 vdd vdd 0 c0 vdd 0 vga
 * VGA IN CALIBRATION MODE
-Xc icp icn ocp ocn ibc en 0 0 0 vdd vdd 0 0 0 0 0 vdd 0 cc vdd 0 vga
+Xc icp icn ocp ocn ibc en 0 0 0 vdd vdd 0 0 0 0 0 vdd 0 0 cc vdd 0 vga
 C0p o0p 0 2p
 C0n o0n 0 2p
 Ccp ocp 0 2p

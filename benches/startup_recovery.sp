@@ -33,7 +33,7 @@ Rrp sl irp 50
 Rrn sl irn 50
 
 * VGA AT 0 DB, RECOVERY FROM A DEAD MIXER
-Xr irp irn orp orn ibr en vdd 0 0 0 0 0 0 0 0 0 vdd 0 cr vdd 0 vga
+Xr irp irn orp orn ibr en vdd 0 0 0 0 0 0 0 0 0 vdd vdd 0 cr vdd 0 vga
 Crp orp 0 2p
 Crn orn 0 2p
 .ic v(orp)=0 v(orn)=0

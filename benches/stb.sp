@@ -28,7 +28,7 @@ Vg0 g0 0 {vdd}
 Vg6 g6 0 0
 Vg12 g12 0 0
 Vg18 g18 0 0
-Xcore xpo xno outp outn vcm ibias vdd 0 0 0 0 0 vdd 0 vdd 0 vga_core
+Xcore xpo xno outp outn vcm ibias vdd 0 0 0 0 0 vdd vdd vdd 0 vga_core
 Xfb vinp vinn xp xn outp outn g0 g6 g12 g18 0 vdd 0 vga_fb
 Xref vdd vcm vdd 0 vcm_ref
 Cp outp 0 2p
@@ -47,7 +47,7 @@ Rsn_cells cells_sn cells_vinn 1m
 Xbias cells_ibias vdd cells_en_b cells_nb cells_pb cells_pbd vdd 0 bias
 Xota cells_xp cells_xn cells_outpo cells_outno cells_o1p cells_o1n cells_vctrl cells_nb cells_pb vdd 0 ota
 Xcmfb cells_outp cells_outn cells_vcm cells_vctrl cells_o1p cells_o1n cells_nb cells_pb vdd cells_en_b vdd 0 cmfb
-Xdac 0 0 0 0 0 vdd 0 cells_o1p cells_o1n cells_pbd vdd 0 trim_dac
+Xdac 0 0 0 0 0 vdd vdd cells_o1p cells_o1n cells_pbd vdd 0 trim_dac
 Xfb_cells cells_vinp cells_vinn cells_xp cells_xn cells_outp cells_outn g0 g6 g12 g18 0 vdd 0 vga_fb
 Xref_cells vdd cells_vcm vdd 0 vcm_ref
 Cp_cells cells_outp 0 2p

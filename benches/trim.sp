@@ -23,14 +23,17 @@ Rsp sp vinp 50
 Rsn sn vinn 50
 
 * CODE
-* One swept source sets the code, and each trim pin takes its bit at full swing.
+* One swept source sets the seven-bit code {trim, trim_half}, and each pin takes its bit at
+* full swing.
 Vcode code 0 0
-Bt0 t0_s 0 v={vdd*(floor((v(code)+0.5)/1)-2*floor((v(code)+0.5)/2))}
-Bt1 t1_s 0 v={vdd*(floor((v(code)+0.5)/2)-2*floor((v(code)+0.5)/4))}
-Bt2 t2_s 0 v={vdd*(floor((v(code)+0.5)/4)-2*floor((v(code)+0.5)/8))}
-Bt3 t3_s 0 v={vdd*(floor((v(code)+0.5)/8)-2*floor((v(code)+0.5)/16))}
-Bt4 t4_s 0 v={vdd*(floor((v(code)+0.5)/16)-2*floor((v(code)+0.5)/32))}
-Bt5 t5_s 0 v={vdd*(floor((v(code)+0.5)/32)-2*floor((v(code)+0.5)/64))}
+Bth th_s 0 v={vdd*(floor((v(code)+0.5)/1)-2*floor((v(code)+0.5)/2))}
+Bt0 t0_s 0 v={vdd*(floor((v(code)+0.5)/2)-2*floor((v(code)+0.5)/4))}
+Bt1 t1_s 0 v={vdd*(floor((v(code)+0.5)/4)-2*floor((v(code)+0.5)/8))}
+Bt2 t2_s 0 v={vdd*(floor((v(code)+0.5)/8)-2*floor((v(code)+0.5)/16))}
+Bt3 t3_s 0 v={vdd*(floor((v(code)+0.5)/16)-2*floor((v(code)+0.5)/32))}
+Bt4 t4_s 0 v={vdd*(floor((v(code)+0.5)/32)-2*floor((v(code)+0.5)/64))}
+Bt5 t5_s 0 v={vdd*(floor((v(code)+0.5)/64)-2*floor((v(code)+0.5)/128))}
+Rth th_s trim_half 1k
 Rt0 t0_s trim0 1k
 Rt1 t1_s trim1 1k
 Rt2 t2_s trim2 1k
@@ -40,15 +43,39 @@ Rt5 t5_s trim5 1k
 
 * VGA AT 18 DB, NORMAL MODE
 Xvga vinp vinn voutp voutn ibias vdd 0 0 0 vdd 0
-+ trim0 trim1 trim2 trim3 trim4 trim5 0 cmp vdd 0 vga
++ trim0 trim1 trim2 trim3 trim4 trim5 trim_half 0 cmp vdd 0 vga
 Cp voutp 0 2p
 Cn voutn 0 2p
 .nodeset v(voutp)={vdd/2} v(voutn)={vdd/2}
 
 .control
-dc vcode 0 63 1
-let pin_mv = (v(voutp) - v(voutn)) / 8 * 1000
+* SEVEN-BIT CODE
+dc vcode 0 127 1
+let fine_mv = (v(voutp) - v(voutn)) / 8 * 1000
 set numdgt=12
+wrdata trim_fine_out.txt fine_mv
+let fine_step_mv = (fine_mv[127] - fine_mv[0]) / 127
+let fine_dnl_min_lsb = 1e9
+let fine_dnl_max_lsb = -1e9
+let k = 0
+while k < 127
+  let dnl = (fine_mv[k+1] - fine_mv[k]) / fine_step_mv - 1
+  if dnl lt fine_dnl_min_lsb
+    let fine_dnl_min_lsb = dnl
+  end
+  if dnl gt fine_dnl_max_lsb
+    let fine_dnl_max_lsb = dnl
+  end
+  let k = k + 1
+end
+echo "fine_step_mv = $&fine_step_mv"
+echo "fine_dnl_min_lsb = $&fine_dnl_min_lsb"
+echo "fine_dnl_max_lsb = $&fine_dnl_max_lsb"
+
+* SIX-BIT CODE, HALF CELL SET
+* These are the odd codes of the sweep above, the state that normal mode holds after done.
+dc vcode 1 127 2
+let pin_mv = (v(voutp) - v(voutn)) / 8 * 1000
 wrdata trim_out.txt pin_mv
 let zero_mv = (pin_mv[31] + pin_mv[32]) / 2
 let step_mv = (pin_mv[63] - pin_mv[0]) / 63

@@ -1,4 +1,4 @@
-.subckt trim_dac trim0 trim1 trim2 trim3 trim4 trim5 cal o1p o1n pbd vdd vss
+.subckt trim_dac trim0 trim1 trim2 trim3 trim4 trim5 trim_half o1p o1n pbd vdd vss
 
 * UNIT SOURCES
 * Every source is made of one finger, W=1 L=5, as the bias diode, so the weights stay
@@ -27,10 +27,11 @@ XMa5 o1n trim5_b s5 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.
 XMb5 o1p trim5 s5 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * HALF STEP
-* The cell feeds o1p during the search and o1n after it, so the search's residual of
-* minus one to zero steps becomes plus or minus half a step.
-XMha o1n cal sh vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMhb o1p cal_b sh vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* trim_half steers the cell as trim0 steers its unit, so {trim, trim_half} is one monotonic
+* seven-bit code. The logic holds it low in the search and sets it at done, which turns the
+* search's residual of minus one to zero steps into plus or minus half a step.
+XMha o1n trim_half_b sh vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMhb o1p trim_half sh vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CODE INVERTERS
 XIp0 trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -45,6 +46,6 @@ XIp4 trim4_b trim4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd
 XIn4 trim4_b trim4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XIp5 trim5_b trim5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIn5 trim5_b trim5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XIpc cal_b cal vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XInc cal_b cal vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XIph trim_half_b trim_half vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XInh trim_half_b trim_half vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 .ends trim_dac

@@ -553,7 +553,7 @@ DAC_TRACK_Y = {"o1p": 10000, "o1n": 11000, "sh": 12000, "s0": 13000, "s1": 14000
 
 DAC_PADS = {"pb": 3600, "nb": 16665, "en_b": 19900, "ibias": 22900, "en": 25900,
             **{f"trim{bit}": 28900 + 5000 * bit for bit in range(6)},
-            "cal": 58900, "o1n": 64500, "o1p": 67500}
+            "trim_half": 58900, "o1n": 64500, "o1p": 67500}
 DAC_SLICE_X = 28400
 DAC_SLICE_PITCH = 5000
 
@@ -804,10 +804,10 @@ def draw_boost(cell, landings):
 
 
 def draw_slice(cell, x, name, landings):
-    """Code inverter and switch pair of one bit. The cal slice steers the other way round."""
-    source = "sh" if name == "cal" else f"s{name[4:]}"
+    """Code inverter and switch pair of one bit."""
+    source = "sh" if name == "trim_half" else f"s{name[4:]}"
     width = 2 if name in ("trim4", "trim5") else 1
-    inverse, direct = ("o1p", "o1n") if name == "cal" else ("o1n", "o1p")
+    inverse, direct = "o1n", "o1p"
     low, high = inverter(cell, x + 1500, name, f"{name}_b", x + 500)
     first = mos_row(cell, x + 2800, DAC_PFET_Y, "pfet_01v8", width, 0.15, [f"{name}_b"],
                     [inverse, source], {f"{name}_b": "bottom"})
@@ -852,7 +852,7 @@ def draw_dac_bias(layout):
     draw_array(cell)
     draw_bias(cell, landings)
     draw_boost(cell, landings)
-    for i, name in enumerate([f"trim{bit}" for bit in range(6)] + ["cal"]):
+    for i, name in enumerate([f"trim{bit}" for bit in range(6)] + ["trim_half"]):
         draw_slice(cell, DAC_SLICE_X + DAC_SLICE_PITCH * i, name, landings)
 
     # Lower tracks
@@ -882,7 +882,7 @@ CORE_TRACK_PITCH = 1600
 CORE_CHANNEL_TOP = -1500
 CORE_SHARED = ["o1p", "o1n", "nb", "pb", "vctrl", "outp", "outn", "en", "en_b"]
 CORE_PORTS = ["inp", "inn", "outp", "outn", "vcm", "ibias", "en", "trim0", "trim1", "trim2",
-              "trim3", "trim4", "trim5", "cal"]
+              "trim3", "trim4", "trim5", "trim_half"]
 
 
 def draw_core(layout):

@@ -24,8 +24,9 @@ Rsn sn vinn 50
 
 * VGA AT 18 DB, TRIM 100000
 Vcal cal 0 {vdd}
+Bhalf trim_half 0 v={vdd}-v(cal)
 Xvga vinp vinn voutp voutn ibias vdd 0 0 0 vdd cal
-+ 0 0 0 0 0 vdd 0 cmp vdd 0 vga
++ 0 0 0 0 0 vdd trim_half 0 cmp vdd 0 vga
 Cp voutp 0 2p
 Cn voutn 0 2p
 .nodeset v(voutp)={vdd/2} v(voutn)={vdd/2} v(xvga.xcore.o1p)={vdd/2} v(xvga.xcore.o1n)={vdd/2}

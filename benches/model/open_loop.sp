@@ -25,7 +25,7 @@ Rfp outp inn 100Meg
 Rfn outn inp 100Meg
 
 * CORE AT MID-SCALE TRIM
-Xcore inp inn outp outn vcm ibias vdd 0 0 0 0 0 vdd 0 vdd 0 vga_core
+Xcore inp inn outp outn vcm ibias vdd 0 0 0 0 0 vdd vdd vdd 0 vga_core
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
 + v(xcore.o1p)={vdd/2} v(xcore.o1n)={vdd/2}
 

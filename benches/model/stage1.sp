@@ -23,7 +23,7 @@ Bn inn 0 v={vdd/2 - 0.5*v(d)}
 Xbias ibias vdd en_b nb pb pbd vdd 0 bias
 Xota inp inn outp outn o1p o1n vctrl nb pb vdd 0 ota
 Xcmfb outp outn vcm vctrl o1p o1n nb pb vdd en_b vdd 0 cmfb
-Xdac 0 0 0 0 0 vdd 0 o1p o1n pbd vdd 0 trim_dac
+Xdac 0 0 0 0 0 vdd vdd o1p o1n pbd vdd 0 trim_dac
 Vhp o1p hold 0
 Vhn o1n hold 0
 Vhold hold 0 {vdd/2}
