@@ -14,6 +14,7 @@ ven en 0 PWL(0 0 1u 0 1.001u {vdd})
 vgain1 gain1 0 0
 vgain0 gain0 0 {vdd}
 vcmp cmp 0 PWL(0 {vdd} 3u {vdd} 3.001u 0)
+vtrack track 0 0
 
 * LOGIC
 .model to_digital adc_bridge in_low=0.7 in_high=1.1 rise_delay=0.1n fall_delay=0.1n
@@ -21,16 +22,17 @@ vcmp cmp 0 PWL(0 {vdd} 3u {vdd} 3.001u 0)
 + t_rise=0.2e-9 t_fall=0.2e-9
 .model cal_logic d_cosim simulation="./build/vga_cal_cosim.so"
 
-a_in [clk rst_n en gain1 gain0 cmp] [clk_d rst_n_d en_d gain1_d gain0_d cmp_d] to_digital
+a_in [clk rst_n en gain1 gain0 cmp track]
++ [clk_d rst_n_d en_d gain1_d gain0_d cmp_d track_d] to_digital
 
 * The first node of each vector is the most significant bit.
-a_cal [cmp_d gain1_d gain0_d en_d rst_n_d clk_d]
-+ [done_d cmp_clk_d cal_d g_sel3_d g_sel2_d g_sel1_d g_sel0_d
+a_cal [track_d cmp_d gain1_d gain0_d en_d rst_n_d clk_d]
++ [trim_half_d done_d cmp_clk_d cal_d g_sel3_d g_sel2_d g_sel1_d g_sel0_d
 + trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] cal_logic
 
-a_out [done_d cmp_clk_d cal_d g_sel3_d g_sel2_d g_sel1_d g_sel0_d
+a_out [trim_half_d done_d cmp_clk_d cal_d g_sel3_d g_sel2_d g_sel1_d g_sel0_d
 + trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
-+ [done cmp_clk cal g_sel3 g_sel2 g_sel1 g_sel0
++ [trim_half done cmp_clk cal g_sel3 g_sel2 g_sel1 g_sel0
 + trim5 trim4 trim3 trim2 trim1 trim0] to_analog
 
 .control
@@ -66,6 +68,10 @@ foreach bit trim0 trim1 trim2 trim3 trim4 trim5
   let weight = weight * 2
 end
 
+* A vector named after a node would replace the node's waveform.
+meas tran level find v(trim_half) at=6.4u
+let half_cell = floor(level / 1.8 + 0.5)
+
 let g_sel = 0
 let weight = 1
 foreach bit g_sel0 g_sel1 g_sel2 g_sel3
@@ -77,6 +83,7 @@ end
 echo "cal_clocks = $&cal_clocks"
 echo "cmp_clocks = $&cmp_clocks"
 echo "code = $&code"
+echo "trim_half = $&half_cell"
 echo "g_sel = $&g_sel"
 echo "done_to_cal_ns = $&done_to_cal_ns"
 echo "cmp_clk_after_done = $&cmp_clk_after_done"

@@ -8,7 +8,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # DRIVERS AND LOADS
-set inputs  [get_ports {rst_n en gain[*] cmp}]
+set inputs  [get_ports {rst_n en track gain[*] cmp}]
 set outputs [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 $outputs
