@@ -30,6 +30,7 @@ Rsn sn vinn 1meg
 * CONTROL PINS
 * 18 dB, trim at 100000 and en high. Vcal steps to 0 for the normal-mode pass.
 Vcal cal 0 {vdd}
+Bhalf trim_half 0 v={vdd}-v(cal)
 Vg18 g18 0 {vdd}
 
 * COMPARATOR CLOCK
@@ -41,7 +42,7 @@ Xbclk clk_r 0 0 vdig vdig cmp_clk sky130_fd_sc_hd__buf_2
 * VGA FROM ITS CELLS
 * Connected as in the vga cell, and placed one by one so that the probes reach into the
 * comparator and the core on the extracted netlists too.
-Xcore xp xn voutp voutn vcm ibias vdd 0 0 0 0 0 vdd cal vdd 0 vga_core
+Xcore xp xn voutp voutn vcm ibias vdd 0 0 0 0 0 vdd trim_half vdd 0 vga_core
 Xfb vinp vinn xp xn voutp voutn 0 0 0 g18 cal vdd 0 vga_fb
 Xref vdd vcm vdd 0 vcm_ref
 Xcmp voutp voutn cmp_clk cmp vdd 0 sa_comp

@@ -126,14 +126,12 @@ let first = -1
 let flip = -1
 let last_move = -1
 let code_before = code_done
+meas tran pulse_area integ v(cmp_clk) from=$&t_first to=25u
+let pulses = floor(pulse_area / (vsupply * 100n) + 0.5)
 let decisions = 0
 let k = 1
-while k le 14
-  let t_fall = -1
+while k le pulses
   meas tran t_fall when v(cmp_clk)=$&vhalf fall=$&k td=$&t_first
-  if t_fall lt 0 | t_fall gt 25u
-    break
-  end
   meas tran decision find v(cmp) at=$&t_fall
   let sign = floor(decision / vsupply + 0.5)
   let t_code = t_fall + 250n
@@ -166,7 +164,8 @@ meas tran out18 avg vdiff from=26.0u to=26.2u
 meas tran out0 avg vdiff from=26.8u to=27.0u
 let residual_18db_mv = out18 / 8 * 1000
 let residual_0db_mv = out0 * 1000
-meas tran drift find v(xp,xp_core) at=25u
+let vdrift = v(xp) - v(xp_core)
+meas tran drift find vdrift at=25u
 let drift_at_pins_mv = drift * 9 / 8 * 1000
 
 echo "recovery_clocks = $&recovery_clocks"
