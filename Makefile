@@ -81,7 +81,7 @@ blocks:
 # Each bench of the crossings at each of its corners, and headroom and cal again at both edges
 # of the input CM range: four runs at a time, each in its own folder under build/crossings. A
 # failed run is printed and the others go on.
-CROSSINGS := cal sfdr stb startup startup_recovery headroom
+CROSSINGS := cal sfdr stb startup startup_recovery headroom trim track
 CROSSING_CORNERS := sf_cold fs_cold ff_low_hot ff_cold
 CROSSING_JOBS := $(foreach bench,$(CROSSINGS),$(foreach corner,$(CROSSING_CORNERS),$(bench):$(corner):0)) \
   $(foreach bench,headroom cal,$(foreach corner,$(CROSSING_CORNERS),$(bench):$(corner):-0.05 $(bench):$(corner):0.05))
