@@ -100,15 +100,20 @@ Cn voutn 0 2p
 
 .control
 save v(vdd) v(xp) v(xp_core) v(voutp) v(voutn) v(cmp_clk) v(cmp) v(done) v(cal) v(track)
-+ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim_half)
++ v(trim0_l) v(trim1_l) v(trim2_l) v(trim3_l) v(trim4_l) v(trim5_l) v(trim_half_l)
 tran 1n 27u 0 20n
 let vsupply = v(vdd)[0]
 let vhalf = vsupply / 2
 let vdiff = v(voutp) - v(voutn)
-let code7 = floor(v(trim_half) / vsupply + 0.5) + 2 * floor(v(trim0) / vsupply + 0.5)
-+ + 4 * floor(v(trim1) / vsupply + 0.5) + 8 * floor(v(trim2) / vsupply + 0.5)
-+ + 16 * floor(v(trim3) / vsupply + 0.5) + 32 * floor(v(trim4) / vsupply + 0.5)
-+ + 64 * floor(v(trim5) / vsupply + 0.5)
+
+* The code is read at the bridges, whose bits switch together, rather than after the buffers.
+let code7 = floor(v(trim_half_l) / vsupply + 0.5) + 2 * floor(v(trim0_l) / vsupply + 0.5)
++ + 4 * floor(v(trim1_l) / vsupply + 0.5) + 8 * floor(v(trim2_l) / vsupply + 0.5)
++ + 16 * floor(v(trim3_l) / vsupply + 0.5) + 32 * floor(v(trim4_l) / vsupply + 0.5)
++ + 64 * floor(v(trim5_l) / vsupply + 0.5)
+let pins_mv = vdiff / 8 * 1000
+set numdgt=7
+wrdata track_out.txt code7 pins_mv
 
 * POWER-UP
 let t_done = -1

@@ -196,8 +196,9 @@ Review of the signed-off design and of the tracking plan
 
 The signed-off design was read and run through ``signoff sim`` on the schematic core, and the
 plan of the tracking mode was worked by hand. Rows 19 to 28 are findings 16 to 25 of that
-review, in order. Rows 19 to 24 belong to the tracking mode, which is not built yet; their runs
-are planned and stand in signoff/pending as ``tracking_mode``.
+review, in order. Rows 19 to 24 belong to the tracking mode. Its logic and transistor runs are
+built; the model's runs with a mixer offset and over temperature are not, and stand in
+signoff/pending as ``tracking_model``.
 
 .. list-table::
    :header-rows: 1
@@ -214,42 +215,51 @@ are planned and stand in signoff/pending as ``tracking_mode``.
        pins, at 1 MHz it walks in a dead zone up to 10 mV.
      - serious
      - Tracking runs only in the receiver's idle slots, while track is high, and the code is
-       held under a burst.
-     - Planned: logic bench case with track low and no update; track bench.
+       held under a burst. It runs in the calibration configuration (row 31), where no signal
+       reaches the comparator.
+     - ``logic``: with track low after done, 2 ms with cmp and the gain pins toggling, no
+       cmp_clk and no code change (row ``logic_bench``). ``track`` at every corner (rows
+       ``track_recovery_clocks`` and ``track_residual_18db``).
    * - 20
      - With track high and en dropped for a sleep, every decision has one sign and the code
        reaches a rail in 1.6 ms, 18 mV at the pins when en returns.
      - serious
      - The synchronised en gates tracking: cmp_clk stops and the counter and code hold while
        en is low, and decisions resume 12 clocks after en and 18 dB are back.
-     - Planned: logic bench case with en low for 5 ms and track high, code unchanged.
+     - ``logic``: en low for 5 ms with track high and an offset that would drive the code to a
+       rail, code and counter unchanged and no cmp_clk (row ``logic_bench``).
    * - 21
      - With no signal the decisions next to the zero crossing are nearly all one sign, so
        the code toggles every T decisions and the held residual is anywhere within one step,
        2.36 mV at 0 dB with the comparator term.
      - medium
      - The half-step cell becomes the tracked code's LSB, so the toggle is half a step.
-     - Planned: track bench, residual at 18 and 0 dB after track falls.
+     - ``track``: residual after track falls -0.198 to +0.086 mV at 18 dB and -0.354 to
+       +0.155 mV at 0 dB over the four corners (row ``track_residual_18db``). ``trim``: fine
+       DNL -0.099 LSB worst (rows ``trim_fine_dnl_low`` and ``_high``).
    * - 22
      - A 4.5 mV code step inside a 1024-point ADC record at 1 Vppd puts a spur near
        -45 dBc at the first bins, and 11% of records would see one.
      - medium
      - No code change under a burst (row 19).
-     - Planned: logic bench case with track low over a long record, no cmp_clk, code held.
+     - ``logic``: the same 2 ms case as row 19, and a monitor over every case that fails any
+       code change while cmp_clk is high (row ``logic_bench``).
    * - 23
      - A 45 us tracking bench and a 61 us tracking SFDR bench at three corners would add
        about 36 minutes of CI on eight cores.
      - medium
-     - One short tracking bench with T = 2 and a 1.5 mV step, under 30 us of transient, and
-       no tracking SFDR bench.
-     - Planned: CI wall time in the README.
+     - One short tracking bench with T = 2 and a 1.0 mV step (row 36), 27 us of transient,
+       and no tracking SFDR bench.
+     - ``track`` takes about 100 s of wall time a corner. CI wall time in the README.
    * - 24
      - The DAC acts through the noise gain G + 1 and a mixer offset m through G, so a code
        that nulls 18 dB leaves m (G - 8) / (9 G) at the pins, -7/9 m at 0 dB.
      - medium
-     - Tracking forces 18 dB, and the datasheet will give the residual at each gain for a
-       given mixer offset.
-     - Planned: model run with a mixer offset at every gain.
+     - Tracking runs in the calibration configuration (row 31), where the mixer's offset does
+       not reach the comparator, so it is not nulled at any gain and passes with the gain. The
+       datasheet says so.
+     - The configuration is run by ``track``. The model's run with a mixer offset at every
+       gain is not built (signoff/pending, ``tracking_model``).
    * - 25
      - The stb deck drove the pins from ideal sources. Behind a mixer's source resistance
        the feedback factor rises toward 1, and with the mixer off it is 1 at every gain,
@@ -349,9 +359,10 @@ the four extracted cells with ss_hot (ss, 1.62 V, 85 C, high R and C) and ff_col
        to the input up to nine times larger than in the power-up search.
      - serious (plan)
      - Tracking runs in the calibration configuration, as the power-up search does. The
-       mixer's own DC offset is not tracked, and the datasheet will say so.
-     - Planned: the track bench, with the pins through 1 MOhm a side. In signoff/pending as
-       ``tracking_mode``.
+       mixer's own DC offset is not tracked, and the datasheet says so.
+     - ``track`` at every corner, with the pins through 1 MOhm a side while track is high
+       (rows ``track_recovery_clocks``, 162 clocks worst against 176, and
+       ``track_residual_18db``).
    * - 32
      - stb drove its CM copy from ideal sources at 0 dB only. Behind 1 MOhm a side the CM
        margin was lower at every corner read.
@@ -367,3 +378,58 @@ the four extracted cells with ss_hot (ss, 1.62 V, 85 C, high R and C) and ff_col
        -180 degrees. The nulling resistor went from l = 4.5 to 4.25 um, which lowers that
        flat gain at ss_cold.
      - ``stb``: row ``gain_margin_dm``, 10.6 dB worst (ss_cold, 0 dB, open input).
+
+
+Review of the revised tracking plan
+-----------------------------------
+
+The revised tracking section was read against the built circuit and its cases worked by hand.
+Rows 34 to 36 are its findings 31 to 33, in order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 34
+     - With the mixer's CM 50 mV below the output CM, 26 mV across each input resistor at 0 dB
+       drives about 10 uA a side, and the two sides' ratio mismatch turns it into 0.22 mV
+       sigma at the pins. The calibration midpoint floats, so neither the search nor tracking
+       sees this term.
+     - serious
+     - The term is in both 0 dB residual budgets of the datasheet, and the yield is run at
+       the low edge of the input CM range.
+     - ``cal``, 20 mismatch samples at ss_cold with the pins at VDD/2 - 50 mV: 20 of 20
+       within -0.76 to +0.85 mV (row ``residual_offset_yield_cm_low``).
+   * - 35
+     - If vga_cal does not drive trim_half, or the core's cal gate is renamed trim_half as it
+       stood, the seven-bit LSB reaches nothing or steers the wrong way, and the held residual
+       spans 1.5 coarse steps. The logic bench cannot see either.
+     - serious
+     - trim_half is an output of vga_cal and of the d_cosim vector, low in the search and
+       high at done. The half cell's switches take the same gates as a bit's, so trim_half
+       high steers it as trim0 high steers its unit.
+     - ``trim`` over the 128 codes: fine DNL -0.099 to +0.018 LSB (rows
+       ``trim_fine_dnl_low`` and ``_high``). ``track``: the code moves through the
+       neighbours of the search's code, residual within one fine step. ``cal``: the same code
+       and residual as before the pin.
+   * - 36
+     - After the search and 1.55 us of synchronisation and settling, a 1.5 mV step is 6.5
+       fine steps at ss_cold, which ends the bench past 30 us.
+     - medium
+     - A 1.0 mV step at the pins, and one source of 1 MOhm a side while tracking, since the
+       pins are disconnected in the calibration configuration.
+     - ``track`` ends at 27 us: four or five fine steps, eight or ten decisions, at every
+       corner.
+
+Two lesser points of the same review are built as well. en reaches the analog blocks two clocks
+before vga_cal, so a decision counts only if en and track are still seen high two clocks after
+it is read (logic bench, en falling around a decision). A receiver without idle slots gets no
+tracking, which the datasheet states. The comparator's kick and noise, left open by the review
+of the landing with every cell drawn, are run by the kickback bench: the differential kick is
+gone by the next decision at every corner, and the noise estimate adds 0.22 to 0.39 mV as
+3 sigma at the pins at 0 dB (doc/notes/comparator_kickback.md).

@@ -349,6 +349,43 @@ def trim_transfer(runs):
     return fig, "trim_transfer.png", footer, sources
 
 
+# TRACKING
+
+def tracking(runs):
+    sources, tables = [], {}
+    for corner in CORNERS:
+        path = os.path.join(run_folder(runs, "track", corner), "track_out.txt")
+        table = read_table(path, 4)
+        if not np.array_equal(table[:, 0], table[:, 2]):
+            raise InputError(f"{path}: the two columns of time differ")
+        tables[corner] = table
+        sources.append(path)
+
+    fig = figure(4.4)
+    code_axes = fig.add_axes([0.11, 0.56, 0.85, 0.37])
+    pins_axes = fig.add_axes([0.11, 0.16, 0.85, 0.34], sharex=code_axes)
+    for corner in CORNERS:
+        time_us, code, pins_mv = tables[corner][:, 0] * 1e6, tables[corner][:, 1], tables[corner][:, 3]
+        style, width = CORNER_STYLES[corner]
+        code_axes.plot(time_us, code, style, linewidth=width, color=TRIM_COLOURS[corner], label=corner)
+        pins_axes.plot(time_us, pins_mv, style, linewidth=width, color=TRIM_COLOURS[corner])
+
+    tracked = np.concatenate([tables[corner][tables[corner][:, 0] > 5.6e-6, 1] for corner in CORNERS])
+    code_axes.set_ylim(tracked.min() - 1.5, tracked.max() + 1.5)
+    code_axes.set_xlim(4.5, time_us[-1])
+    code_axes.set_ylabel("Code {trim, trim_half}")
+    code_axes.set_title("Tracking a 1.0 mV step at the pins, count of 2, extracted cells", fontsize=10)
+    code_axes.grid(True, color="0.88")
+    code_axes.legend(fontsize=7, loc="lower right")
+    plt.setp(code_axes.get_xticklabels(), visible=False)
+    pins_axes.set_ylim(-3, 3)
+    pins_axes.set_xlabel("Time (us)")
+    pins_axes.set_ylabel("Output / 8 (mV)")
+    pins_axes.grid(True, color="0.88")
+    footer = f"track bench on the {EXTRACTED}\n{run_name(runs)}, {', '.join(CORNERS)}"
+    return fig, "tracking.png", footer, sources
+
+
 # MAIN
 
 def main():
@@ -371,7 +408,8 @@ def main():
     # Every figure is drawn before any is written, so a missing input leaves doc/ as it was.
     try:
         figures = [plot(arguments.runs) for plot in (gain_response, spectrum_18db, spectrum_4096,
-                                                     residual_histogram, trim_transfer)]
+                                                     residual_histogram, trim_transfer,
+                                                     tracking)]
     except InputError as error:
         print(f"doc/plots.py: {error}", file=sys.stderr)
         return 1

@@ -5,6 +5,8 @@ SKY130 1.8 V devices. It gives 0, 6, 12 or 18 dB into 2 pF per output, from 1.62
 -40 to 85 C. At power-up it trims its own offset: a StrongARM comparator reads the sign of the
 output, and a 6-bit successive-approximation search in SystemVerilog sets a current DAC in the
 first stage of the OTA. In simulation the logic runs inside ngspice through d_cosim and Verilator.
+After power-up the receiver can raise track in its idle slots, and the same logic then tracks the
+offset's drift with a seven-bit code, the six DAC bits and a half-step cell.
 
 All four analog cells are drawn, each by its own short klayout.db script in layout/ (vga_core,
 vga_fb, vcm_ref, sa_comp), and every bench runs on their extracted netlists. A Python model
@@ -32,7 +34,7 @@ The section on set-up and use below lists the tools that they need.
  xp, xn <──[sw, g_sel]── taps of the feedback string, gain 1, 2, 4, 8┘     │  sa_comp  ├──> cmp
                                                                         └─────┬─────┘
                                                                            cmp_clk
- vga_cal (logic): clk, rst_n, en, gain[1:0], cmp ──> g_sel[3:0], cal, trim[5:0], cmp_clk, done
+ vga_cal (logic): clk, rst_n, en, track, gain[1:0], cmp ──> g_sel[3:0], cal, trim[5:0], trim_half, cmp_clk, done
 ```
 
 Every gain switch sits at the OTA's virtual ground, so none carries the signal swing. During
@@ -49,7 +51,7 @@ above the crossover, so the loop holds its margin from an ideal source to a mixe
 | vcm_ref | ip/vcm_ref.spice | VDD/2 divider with MIM filter |
 | sa_comp | ip/sa_comp.spice | StrongARM comparator and SR latch |
 | vga | ip/vga.spice | top level of the four cells |
-| vga_cal | rtl/vga_cal.sv | calibration sequencer; rtl/vga_cal_cosim.sv is its d_cosim wrapper |
+| vga_cal | rtl/vga_cal.sv | calibration and tracking sequencer; rtl/vga_cal_cosim.sv is its d_cosim wrapper |
 
 ## Ports
 
@@ -61,13 +63,19 @@ above the crossover, so the loop holds its margin from an ideal source to a mixe
 | ibias | in | 10 uA reference current |
 | en | in | enable; low turns every bias off |
 | g_sel0..g_sel3 | in | one-hot tap select: 0, 6, 12, 18 dB |
-| cal | in | high during calibration |
+| cal | in | high during calibration and tracking |
 | trim0..trim5 | in | trim DAC code, trim5 the MSB |
+| trim_half | in | half-step cell, the LSB of the seven-bit code {trim, trim_half}; tied high in decks without the logic |
 | cmp_clk | in | comparator clock, evaluates when high |
 | cmp | out | comparator decision, 1 when voutp > voutn |
 
 vga_cal waits for a synchronised en, lets the amplifier settle for 12 clocks, searches six bits
-at six clocks a bit, holds the code after done, stops cmp_clk and then lets g_sel follow gain.
+at six clocks a bit with trim_half low, raises trim_half at done, stops cmp_clk and then lets
+g_sel follow gain. While a synchronised track is high after done (and en too), it returns to
+18 dB and calibration mode, waits 12 clocks and then reads the comparator every 16 clocks. An
+up/down counter of the decisions steps the seven-bit code by one when it reaches +-32
+(TRACK_COUNT), and a decision counts only if en and track are still high two clocks after it is
+read. The datasheet gives the timing and the receiver's side of the contract.
 
 ## Results
 
@@ -122,6 +130,7 @@ Project rows, same run (signoff/vga.toml unless named):
 | sfdr_18db_cm_high | SFDR at 18 dB, mixer CM at VDD/2 + 50 mV | >= 60 dBc | 76.5 dBc (ss_cold) | met | extracted |
 | startup_recovery | 0 dB VGA from 0 V outputs recovers | >= 1 | 1 (all corners) | met | extracted, kit buffers from schematic |
 | trim_dnl_low, trim_dnl_high | DAC step against the mean step, every code | +-0.5 LSB | -0.052 LSB (ss_cold) | met | extracted |
+| trim_fine_dnl_low, trim_fine_dnl_high | fine step of the seven-bit code {trim, trim_half} against the mean fine step, every code | +-0.5 LSB | -0.099 LSB (ss_cold) | met | extracted |
 | trim_span_low, trim_span_high | code 0 and code 63 against the DAC's zero, at the pins | beyond +-12 mV | -14.44, +14.45 mV (ss_cold) | met | extracted |
 | trim_step_typical | mean step at the pins, tt | 0.45 to 0.55 mV | 0.539 mV | met | extracted |
 | trim_span_*_typical | span at tt | beyond +-15 mV | -16.96, +16.97 mV | met | extracted |
@@ -136,6 +145,9 @@ Project rows, same run (signoff/vga.toml unless named):
 | bandwidth_18db_cm_low, _cm_high | -3 dB bandwidth at 18 dB, mixer CM at VDD/2 -+ 50 mV | >= 4 MHz | 4.44 MHz (ss_hot, low edge), 4.51 MHz (ss_hot, high edge) | met | extracted |
 | noise_18db_cm_low, _cm_high | input noise at 1 MHz, 18 dB, mixer CM at VDD/2 -+ 50 mV (stretch) | <= 14 nV/rtHz | 12.87, 12.88 (ss_hot) | met | extracted |
 | cal_cm_low, cal_cm_high | residual input offset after calibration, mixer CM at VDD/2 -+ 50 mV | -2 to 2 mV | -0.268 mV (ff_hot, low edge), -0.266 mV (ff_hot, high edge) | met | extracted, kit buffers from schematic |
+| residual_offset_yield_cm_low | share of 20 mismatch samples within +-2 mV, 1.62 V, -40 C, mixer CM at VDD/2 - 50 mV (ss_cold) | >= 0.95 | 1.0 (-0.76 to +0.85 mV) | met | extracted, kit buffers from schematic |
+| track_recovery_clocks | clocks from track rising to the last fine step towards the null, 1.0 mV step at the pins, count of 2 | <= 176 | 162 (tt, ss_cold) | met | extracted, kit buffers from schematic |
+| track_residual_18db | residual input offset at 18 dB after track falls, that step tracked | -0.5 to 0.5 mV | -0.198 mV (ss_cold) | met | extracted, kit buffers from schematic |
 | gain_mismatch_0db .. _18db | gain error in 20 mismatch samples, tt | +-0.3 dB | 0.097 dB (18 dB, sample 19) | met | extracted |
 | model_offset_yield | model: share of 1000 samples within +-2 mV, 1.62 V, -40 C | >= 0.95 | 1.0 (all corners) | met | model |
 | model_offset_yield_1mv | same within +-1 mV (stretch) | >= 0.95 | 0.965 (ss_cold) | met | model |
@@ -182,17 +194,57 @@ than 3 uV at every corner.
 The noise figure is .noise of the continuous-time amplifier; ngspice has no periodic noise
 analysis, and the comparator and logic are idle after calibration.
 
-Four planted faults are caught, each a patch that signoff applies to a copy:
+Five planted faults are caught, each a patch that signoff applies to a copy:
 
 | patch | slip | caught by |
 |---|---|---|
 | tests/faults/comparator_inputs_swapped.patch | the comparator's input gates swapped, in sa_comp's layout labels and schematic alike (LVS passes) | cal_typical: +30.7 mV (signoff/vga.toml) |
 | tests/faults/trim_msb_short.patch | one unit pair of the DAC plan typed as bit 4 instead of bit 5, schematic to match (MSB 30 units, bit 4 18) | model_trim_dnl_low: -3.99 to -4.01 LSB at the four corners (signoff/vga.toml) |
-| tests/faults/cmp_read_early.patch | vga_cal reads cmp on the edge that raises cmp_clk | logic_bench: 420 failures (signoff/vga.toml) |
+| tests/faults/cmp_read_early.patch | vga_cal reads cmp on the edge that raises cmp_clk | logic_bench: 742 failures (signoff/vga.toml) |
+| tests/faults/track_step_inverted.patch | the tracked code steps up at +T and down at -T | logic_bench: 2575 failures (signoff/vga.toml) |
 | tests/faults/pair_gates_crossed.patch | the gates of one A and one B part of the input pair crossed in the layout script | lvs (signoff/vga_core.toml) |
 
 The logic bench's make targets fail only when a bench prints no figure, so that a fault shows as
 a figure that signoff judges.
+
+## Offset tracking
+
+Tracking reuses the power-up configuration and the same comparator and DAC. Its timing and the
+receiver's contract are in the datasheet. The code that the search leaves becomes the upper six
+bits of a seven-bit code whose LSB is the half-step cell. Since the cell now has its own pin
+(trim_half) and is steered as trim0 steers its unit, the seven-bit code is monotonic. The trim
+bench sweeps all 128 codes and holds every fine step to the mean fine step
+(trim_fine_dnl_low and _high).
+
+The logic bench instantiates vga_cal twice, with a tracking count of 4 for the cases and of 32
+for the convergence case, around a model of the amplifier and comparator. A reference model of
+the synchronisers, counter and code is compared on every clock. The tracking cases are:
+
+| case | checks |
+|---|---|
+| saturation | the code stops at 0 and at 127 and never wraps, and the counter still clears |
+| en low for 5 ms with track high | no cmp_clk, code and counter unchanged, cal low and g_sel on the gain pins |
+| en falling around a decision | en falling at the pin before a decision is read drops that decision, and en falling after the read keeps it |
+| track before done | the search runs unchanged, and the first cmp_clk comes 13 clocks after done |
+| track dropped mid-count | cmp_clk stops, cal falls and g_sel follows the pins one clock after the synchronised fall, and the count resumes from the held value |
+| gain pins moving while tracking | g_sel stays at 18 dB and cal high |
+| track low for 2 ms after done | no cmp_clk and no code change with cmp and the gain pins toggling |
+| offset step | the code walks to the null and toggles between two neighbours every T decisions, decisions 16 clocks apart |
+| every case | the code never changes while cmp_clk is high, trim_half is low in the search and high at done |
+
+`make -C rtl cosim` builds two d_cosim libraries, build/vga_cal_cosim.so with the product's
+count of 32 and build/vga_cal_cosim_t2.so with a count of 2, passed to Verilator as
+-GTRACK_COUNT. Only the track bench loads the second one, so that a 1.0 mV step is tracked
+within 27 us of transient. The bench places vga_core and vga_fb as cells, with Vdrift in series
+with one OTA input. After the search, track rises with the source stepped by 0.89 mV and the
+mixer off (1 MOhm a side). Track falls 19.4 us later, the mixer turns on (50 Ohm a side), and
+the residual is read at 18 dB and then at 0 dB. The bench lists every decision and the code
+after it in its log.
+
+The kickback bench clocks the comparator on the VGA's outputs at 18 dB in the calibration
+configuration and in normal mode, and estimates the comparator's input noise from .noise of a
+copy of its input pair at the start of evaluation (doc/notes/comparator_kickback.md). It has no
+row. Its figures are printed for the tracking budget in the datasheet.
 
 ## Model
 
@@ -206,7 +258,7 @@ it prints comes from the model, except sfdr_transistor_dbc.
 |---|---|---|
 | gain error | feedback.sp (input and tap paths of vga_fb with their switches, at each gain), open_loop.sp (A(f) of the extracted core with the 18 dB load) | ratio x T/(1+T) at 100 kHz, T = A(f) / (1 + ratio) |
 | offset before trim | offset.sp at mid-scale trim, nominal and 12 mismatch seeds (101 to 112) | Gaussian population with the seeds' sigma at the OTA input, and the calibration-to-normal mode shift with its own sigma |
-| trim steps | benches/trim.sp, all 64 codes | OTA-input levels in normal mode, shifted to calibration mode by offset.sp |
+| trim steps | benches/trim.sp, the 64 codes with trim_half set, from its sweep of all 128 codes | OTA-input levels in normal mode, shifted to calibration mode by offset.sp |
 | comparator | comparator_offset.sp (0.25 mV ramp, 32 mismatch seeds 201 to 232), comparator_noise.sp (.noise at the start of evaluation) | threshold and noise per decision; the noise bandwidth is taken as 1/(2 t_decide), an estimate |
 | search | - | vga_cal's sequence: MSB first, cmp = 1 clears the trial bit, half-step cell after done |
 | noise | benches/noise.sp | the 1 MHz density at 18 dB, white up to fs/2, seeded (seed 4096) where a spectrum needs it |
@@ -376,8 +428,8 @@ Outside CI:
 
     make switch   # R_on of the input switch against node voltage, ss, 1.62 V, -40 C
     make blocks   # the comparator and vcm_ref block benches
-    make crossings  # cal, sfdr, stb, startup, startup_recovery and headroom at sf and fs, 1.62 V, -40 C, ff, 1.62 V, 85 C and
-                    # ff, 1.98 V, -40 C; headroom and cal at both edges of the input CM range too (17 minutes)
+    make crossings  # cal, sfdr, stb, startup, startup_recovery, headroom, trim and track at sf and fs, 1.62 V, -40 C,
+                    # ff, 1.62 V, 85 C and ff, 1.98 V, -40 C; headroom and cal at both edges of the input CM range too
     make plots    # the datasheet's curves in doc/ from build/signoff/vga/spec (installs matplotlib in build/venv)
 
 ## Records
@@ -395,7 +447,9 @@ Outside CI:
   seeds 1 to 40, 100 single units and 50 8:1 pairs a seed, 2026-12-25): sigma 0.292 % a unit
   and 0.302 % a ratio, against 0.29 % and 0.31 % from the kit's body and head terms.
 - Block benches (`make blocks`, schematic, tt, kit spinit in the run folder, 2026-12-25): the
-  comparator decides in 2.04 ns and kicks 13.1 mV back onto its inputs. vcm_ref sits 2.36 mV
+  comparator decides in 2.04 ns, and each input moves 13.1 mV from its source behind 1 kOhm
+  and 2 pF as the clock rises, a common-mode kick (2.67 mV differential). On the VGA's outputs
+  the kickback bench reads the kick in place (Offset tracking, above). vcm_ref sits 2.36 mV
   above VDD/2 by design and settles in 204.6 ns with 170 fF of CMFB gates on vcm.
 - vcm_ref with mismatch (`signoff sim signoff/vcm_ref.toml vcm_ref --corner tt --samples 30`,
   extracted cell, 2026-12-25): vcm less VDD/2 from -0.54 to +5.39 mV, mean +2.48 mV, sigma
@@ -437,9 +491,9 @@ Outside CI:
 |---|---|
 | ip/ | SPICE subcircuits, one block a file |
 | layout/ | devices.py, the layer table and device primitives; vga_core.py, vga_fb.py, vcm_ref.py and sa_comp.py, one script a cell (klayout.db); plot_layout.py, the pictures in doc/; merge_fingers.py, the simulated netlists from Magic's extraction |
-| rtl/ | vga_cal and its d_cosim wrapper, logic and reset benches, Makefile |
+| rtl/ | vga_cal and its d_cosim wrapper, logic and reset benches, Makefile (both d_cosim libraries) |
 | flow/ | ORFS configuration, SDC and post-CTS repair of vga_cal, run_flow.sh and figures.tcl |
-| benches/ | ngspice decks: ac, stb, startup, startup_recovery, cal, sfdr, noise, trim, headroom, ol_gain, switch, block benches; model/, the model bench's block decks |
+| benches/ | ngspice decks: ac, stb, startup, startup_recovery, cal, track, kickback, sfdr, noise, trim, headroom, ol_gain, switch, block benches; model/, the model bench's block decks |
 | nosvel/ | spectrum.py: SFDR, HD2, HD3, THD, SNR, SINAD, ENOB of a coherent record; model.py, the VGA model; model_bench.py, its bench |
 | tests/ | pytest cases of the spectrum code and the model, their inputs and generators, planted faults (circuit, layout and logic) |
 | signoff/ | vga.toml, one configuration a drawn cell (vga_core.toml, vga_fb.toml, vcm_ref.toml, sa_comp.toml), crossings.toml (outside CI), the specification's vga.limits.toml (unchanged copy), pending |

@@ -6,7 +6,8 @@ low-IF radio, built on the SKY130 1.8 V devices. It sits between the mixer and t
 its own offset: a StrongARM comparator reads the sign of the output at 18 dB with the inputs
 opened, and the calibration logic vga_cal sets a 6-bit current DAC in the OTA's first stage by a
 successive-approximation search. The residual offset stays within +-2 mV at the input pins at
-every gain, down to 1.62 V.
+every gain, down to 1.62 V. After power-up the receiver can let vga_cal track the offset's drift
+in its idle slots, with the same comparator and DAC in the same configuration as the search.
 
 The amplifier is a two-stage Miller OTA with a cascoded first stage and a continuous-time CMFB,
 closed by a res_high_po feedback string whose gain switches sit at the OTA's virtual ground. A
@@ -24,13 +25,15 @@ drawn, and every figure below comes from their extracted netlists unless it says
 | ibias | in | 10 uA reference current into the pin |
 | en | in | enable; low turns every bias off |
 | g_sel0..g_sel3 | in | one-hot gain select: 0, 6, 12, 18 dB (from vga_cal) |
-| cal | in | high during calibration: inputs opened, calibration resistors in (from vga_cal) |
+| cal | in | high during calibration and tracking: inputs opened, calibration resistors in (from vga_cal) |
 | trim0..trim5 | in | trim DAC code, trim5 the MSB (from vga_cal) |
+| trim_half | in | half-step cell, the LSB of the seven-bit code {trim, trim_half}; high steers it as a set trim0 steers its unit (from vga_cal) |
 | cmp_clk | in | comparator clock, evaluates when high (from vga_cal) |
 | cmp | out | comparator decision, 1 when voutp > voutn (to vga_cal) |
 
-vga_cal has clk (10 MHz), rst_n, en and gain[1:0] as inputs, takes cmp, and drives g_sel, cal,
-trim, cmp_clk and done.
+vga_cal has clk (10 MHz), rst_n, en, track and gain[1:0] as inputs, takes cmp, and drives g_sel,
+cal, trim, trim_half, cmp_clk and done. A deck without the logic ties trim_half high, which is the
+state that power-up leaves.
 
 ## Operating conditions
 
@@ -76,11 +79,88 @@ all four gains.
    the amplifier settle for 12 clocks.
 4. The search takes six bits at six clocks each. cmp_clk rises on the fifth clock of a bit and
    the decision is read one clock later. cmp = 1 clears the trial bit.
-5. At done (52 clocks after reset release in the benches, 5.2 us) cal falls, the half-step cell
+5. At done (52 clocks after reset release in the benches, 5.2 us) cal falls, trim_half rises and
    moves the code by half a step, cmp_clk stops, and g_sel follows gain[1:0].
 
-The code is kept until rst_n is asserted again. The output common mode settles within 0.62 us of
+The code is kept until rst_n is asserted again, and only tracking moves it. The output common mode settles within 0.62 us of
 en at the slowest corner (ss_hot).
+
+## Offset tracking
+
+The calibrated offset drifts with temperature during receive, because the trim current is fixed
+while the offset that it cancels follows gm1. The receiver can let vga_cal track that drift in
+its idle slots. While track is high after done, vga_cal sets 18 dB and calibration mode, exactly
+as in the search, so no signal and no mixer DC reach the comparator, and the noise gain is 9
+whatever drives the pins. It lets the amplifier settle for 12 clocks and then takes one decision
+every 16 clocks. An up/down counter adds 1 for cmp = 1 and subtracts 1 for cmp = 0. At +32 the
+seven-bit code {trim, trim_half} steps down one fine LSB, at -32 it steps up one, and the counter
+clears. The code saturates at 0 and 127.
+
+| event | clocks (100 ns) |
+|---|---|
+| track rising at the pin to cal high and 18 dB | 3 |
+| track rising at the pin to the first cmp_clk rise | 15 |
+| cmp_clk high | 1 |
+| cmp read | on the edge that lowers cmp_clk |
+| decision committed, if en and track are still high | 2 after it is read |
+| decision spacing | 16 |
+| fine step | 32 decisions or more (51.2 us) |
+| track or en falling at the pin to cmp_clk stopped, cal low and g_sel on gain[1:0] | 3 |
+
+The receiver must keep to these rules:
+
+- Raise track in idle slots only, and drop it at least 2 us before the next burst. The code
+  never changes while track is low, because a step inside an ADC record would put a spur near
+  -45 dBc at its first bins.
+- The first decision is committed 1.75 us after track rises and each further one 1.6 us later,
+  so a slot shorter than that yields nothing, and a fine step takes at least 51 us of track high
+  in all. A receiver without idle slots gets no tracking, and its code stays at the power-up
+  result.
+- While track or en is low the counter and the code hold. A decision read in the two clocks
+  before vga_cal sees en fall is dropped, so a dropped en never moves the code.
+- The mixer's own DC offset is not tracked. The input switches are open while tracking, so the
+  mixer's offset m passes with the gain and stays m at the pins at every gain.
+
+The track bench places vga_core and vga_fb as cells with a DC source in series with one OTA
+input. The source steps by 0.89 mV (1.0 mV at the pins at 18 dB) when track rises after done.
+The pins are driven through 1 MOhm a side, a mixer that is off, while track is high, and through
+50 Ohm after it falls. The logic is vga_cal built with a count of 2 in place of 32, so a fine
+step takes two decisions. Figures from `signoff sim signoff/vga.toml track` and `trim` at each
+corner (extracted cells, 2026-12-25), the last row from the same decks at ff, 1.98 V, -40 C:
+
+| corner | fine step at the pins, 18 dB (mV) | fine DNL (LSB) | decisions to the null | recovery (clocks) | residual after track falls, 18 dB (mV) | same, 0 dB (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.269 | -0.047 to +0.018 | 10 | 162 | -0.052 | -0.094 |
+| ss_cold | 0.229 | -0.099 to +0.018 | 10 | 162 | -0.198 | -0.354 |
+| ss_hot | 0.308 | -0.073 to +0.018 | 8 | 130 | +0.076 | +0.135 |
+| ff_hot | 0.308 | -0.036 to +0.018 | 8 | 130 | +0.086 | +0.155 |
+| ff, 1.98 V, -40 C | 0.231 | -0.035 to +0.017 | 10 | 162 | -0.180 | -0.324 |
+
+Recovery counts the clocks from track rising to the last fine step towards the null. The plan
+allows 176 clocks, 1.55 us of synchronisation and settling and five fine steps of two decisions
+each. After the null the code toggles between two neighbours every 32 decisions in the product,
+so the residual that tracking holds lies within one fine step. At 0 dB the residual after
+tracking is budgeted as follows:
+
+| term | at the pins, 0 dB |
+|---|---|
+| fine step, ss_hot | 0.55 mV |
+| comparator offset, 3 sigma, noise gain 8.4 | 1.08 mV |
+| comparator noise, 3 sigma, estimate | 0.22 to 0.39 mV |
+| resistor ratio with the mixer's CM 50 mV off the output CM, 3 sigma | 0.68 mV |
+| sum with the random terms in RSS, noise at ff_hot | 1.88 mV |
+
+The last term exists only in normal mode at 0 dB. With the mixer's CM 50 mV below the output CM,
+26 mV across each input resistor drives about 10 uA a side, and the mismatch of the two sides'
+ratios turns it into an offset. In the calibration configuration the midpoint floats and no CM
+current flows, so neither the search nor tracking sees it, and 18 dB has a ninth of it. In 20
+mismatch samples at ss, 1.62 V, -40 C with the pins at VDD/2 - 50 mV, every residual lay within
+-0.76 to +0.85 mV (row residual_offset_yield_cm_low).
+
+The comparator's differential kick peaks at 112 to 288 uV at the pins during evaluation and is
+within 1 uV 110 ns after cmp_clk rises, so nothing of it is left at the next decision
+(kickback bench, doc/notes/comparator_kickback.md). Its noise figure is an estimate from .noise
+of its input pair at the start of evaluation.
 
 ## Characteristics
 
@@ -115,7 +195,7 @@ unless the row names fewer.
 | model_sfdr_agreement | model SFDR less transistor SFDR, same tone and record | +-3 dB | -2.56 dB | ff_hot | model against extracted |
 | logic_bench | failures of the logic bench | 0 | 0 | RTL | Icarus |
 | logic_reset | unknown outputs after reset | 0 | 0 | RTL | Icarus |
-| flow_setup_slack | worst setup slack, slow and fast, 5% derate | >= 0 ns | 77.571 ns | slow | routed vga_cal |
+| flow_setup_slack | worst setup slack, slow and fast, 5% derate | >= 0 ns | 77.335 ns | slow | routed vga_cal |
 | flow_hold_slack | worst hold slack, slow and fast, 5% derate | >= 0 ns | 0.155 ns | fast | routed vga_cal |
 | flow_violations | routing DRC and antenna | 0 | 0 | | routed vga_cal |
 | phase_margin_dm_2k5 | differential loop, 2.5 kOhm source a side, worst gain | >= 55 deg | 65.7 deg | ff_hot, 0 dB | extracted |
@@ -126,6 +206,7 @@ unless the row names fewer.
 | sfdr_18db_cm_high | SFDR at 18 dB, input CM VDD/2 + 50 mV | >= 60 dBc | 76.5 dBc | ss_cold | extracted |
 | startup_recovery | 0 dB VGA from 0 V outputs recovers | >= 1 | 1 | every corner | extracted |
 | trim_dnl_low, trim_dnl_high | DAC step against the mean step | +-0.5 LSB | -0.052 LSB | ss_cold | extracted |
+| trim_fine_dnl_low, trim_fine_dnl_high | fine step of the seven-bit code {trim, trim_half} against the mean fine step | +-0.5 LSB | -0.099 LSB | ss_cold | extracted |
 | trim_span_low, trim_span_high | code 0 and 63 against the DAC's zero, at the pins | beyond +-12 mV | -14.44, +14.45 mV | ss_cold | extracted |
 | trim_step_typical | mean step at the pins | 0.45 to 0.55 mV | 0.539 mV | tt | extracted |
 | trim_span_low_typical, trim_span_high_typical | span at tt | beyond +-15 mV | -16.96, +16.97 mV | tt | extracted |
@@ -139,7 +220,10 @@ unless the row names fewer.
 | bandwidth_18db_cm_low, _cm_high | -3 dB bandwidth at 18 dB, input CM at VDD/2 - 50 mV and + 50 mV | >= 4 MHz | 4.44 MHz, 4.51 MHz | ss_hot | extracted |
 | noise_18db_cm_low, _cm_high | input noise density at 1 MHz, 18 dB, input CM at the edges (stretch) | <= 14 nV/rtHz | 12.87, 12.88 nV/rtHz | ss_hot | extracted |
 | cal_cm_low, cal_cm_high | residual input offset after calibration, input CM at VDD/2 - 50 mV and + 50 mV | +-2 mV | -0.268 mV, -0.266 mV | ff_hot | extracted |
-| output_cm_error_mismatch | same, 20 mismatch samples (stretch) | +-10 mV | +10.72 mV, 1 of 20 outside | tt | extracted |
+| residual_offset_yield_cm_low | share of 20 mismatch samples within +-2 mV after calibration, 1.62 V, -40 C, input CM VDD/2 - 50 mV | >= 0.95 | 1.0 | ss_cold | extracted |
+| track_recovery_clocks | clocks from track rising to the last fine step towards the null, 1.0 mV step at the pins, count of 2 | <= 176 | 162 | tt, ss_cold | extracted |
+| track_residual_18db | residual input offset at 18 dB after track falls, 1.0 mV step tracked | +-0.5 mV | -0.198 mV | ss_cold | extracted |
+| output_cm_error_mismatch | output CM less VDD/2, 20 mismatch samples (stretch) | +-10 mV | +10.72 mV, 1 of 20 outside | tt | extracted |
 | gain_mismatch_0db .. _18db | gain error in 20 mismatch samples, tt | +-0.3 dB | 0.097 dB | 18 dB, sample 19 | extracted |
 | model_offset_yield | 1000 samples within +-2 mV, 1.62 V, -40 C | >= 0.95 | 1.0 | every corner | model |
 | model_offset_yield_1mv | same within +-1 mV (stretch) | >= 0.95 | 0.965 | ss_cold | model |
@@ -219,6 +303,13 @@ Trim DAC transfer at the pins, 18 dB (extracted cells):
 
 ![trim](trim_transfer.png)
 
+Tracking a 1.0 mV step at the pins with the logic built for a count of 2 (track bench, extracted
+cells). The code walks one fine step every two decisions until the output changes sign, then
+turns back. The output is shown in the calibration configuration while track is high, and in
+normal mode at 18 dB and then 0 dB after track falls at 25 us:
+
+![tracking](tracking.png)
+
 doc/plots.py draws these from the run's outputs (`make plots`).
 
 ## Layout
@@ -245,7 +336,7 @@ joins them as ip/vga.spice does.
 
 The model (nosvel/model.py) predicts gain error, offset before and after trim, the trim steps,
 noise and third-order distortion from block runs made at the same corner by the model bench.
-Its SFDR at 18 dB agrees with the transistors within -2.51 to +0.38 dB at the four corners.
-Its 1000-sample yield within +-1 mV at 1.62 V and -40 C (0.969 to 0.981) is lower than
+Its SFDR at 18 dB agrees with the transistors within -2.56 to +0.35 dB at the four corners.
+Its 1000-sample yield within +-1 mV at 1.62 V and -40 C (0.965 to 0.981) is lower than
 the 20 of 20 of the transistor samples, because it takes the comparator's offset spread from
-eight ramp runs. The README lists every term, its block runs and the model bench's figures.
+32 ramp runs. The model has no drift over temperature and no tracking yet. The README lists every term, its block runs and the model bench's figures.
