@@ -12,8 +12,8 @@ Nosvel VGA offset tracking after power-up, logic in the loop with a tracking cou
 .param vdd=1.8
 .param drift=0.89m
 .param t_track=5.62u
-.param t_release=25.02u
-.param t_gain0=26.2u
+.param t_release=26.62u
+.param t_gain0=27.8u
 .options num_threads=1 klu
 
 * SUPPLIES
@@ -35,8 +35,8 @@ Smn sn vinn mixer_on 0 mixer_switch
 
 * CLOCK AND CONTROL PINS
 * Clock edges at 50 ns + k 100 ns, rst_n released at 220 ns, en at 320 ns, as in cal. track
-* rises after done and falls about 19 us later. The gain pins hold 18 dB until t_gain0 and
-* then select 0 dB.
+* rises after done and stays high for 21 us, long enough for six fine steps and the reversal at
+* the null. The gain pins hold 18 dB until t_gain0 and then select 0 dB.
 Vclk clk_s 0 PULSE(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
 Vrst rst_s 0 PWL(0 0 220n 0 220.5n {vdd})
 Ven en_s 0 PWL(0 0 320n 0 320.5n {vdd})
@@ -101,7 +101,7 @@ Cn voutn 0 2p
 .control
 save v(vdd) v(xp) v(xp_core) v(voutp) v(voutn) v(cmp_clk) v(cmp) v(done) v(cal) v(track)
 + v(trim0_l) v(trim1_l) v(trim2_l) v(trim3_l) v(trim4_l) v(trim5_l) v(trim_half_l)
-tran 1n 27u 0 20n
+tran 1n 28.6u 0 20n
 let vsupply = v(vdd)[0]
 let vhalf = vsupply / 2
 let vdiff = v(voutp) - v(voutn)
@@ -131,7 +131,7 @@ let first = -1
 let flip = -1
 let last_move = -1
 let code_before = code_done
-meas tran pulse_area integ v(cmp_clk) from=$&t_first to=25u
+meas tran pulse_area integ v(cmp_clk) from=$&t_first to=26.6u
 let pulses = floor(pulse_area / (vsupply * 100n) + 0.5)
 let decisions = 0
 let k = 1
@@ -161,16 +161,16 @@ if flip lt 0 | last_move lt 0
 end
 let decisions_to_recover = flip - 1
 let recovery_clocks = ceil((last_move - t_first) / 100n)
-meas tran code_end find v(code7) at=25u
+meas tran code_end find v(code7) at=26.6u
 let steps_moved = code_end - code_done
 
 * RESIDUAL AFTER TRACK FALLS
-meas tran out18 avg vdiff from=26.0u to=26.2u
-meas tran out0 avg vdiff from=26.8u to=27.0u
+meas tran out18 avg vdiff from=27.6u to=27.8u
+meas tran out0 avg vdiff from=28.4u to=28.6u
 let residual_18db_mv = out18 / 8 * 1000
 let residual_0db_mv = out0 * 1000
 let vdrift = v(xp) - v(xp_core)
-meas tran drift find vdrift at=25u
+meas tran drift find vdrift at=26.6u
 let drift_at_pins_mv = drift * 9 / 8 * 1000
 
 echo "recovery_clocks = $&recovery_clocks"

@@ -248,7 +248,7 @@ signoff/pending as ``tracking_model``.
      - A 45 us tracking bench and a 61 us tracking SFDR bench at three corners would add
        about 36 minutes of CI on eight cores.
      - medium
-     - One short tracking bench with T = 2 and a 1.0 mV step (row 36), 27 us of transient,
+     - One short tracking bench with T = 2 and a 1.0 mV step (row 36), 28.6 us of transient,
        and no tracking SFDR bench.
      - ``track`` takes about 100 s of wall time a corner. CI wall time in the README.
    * - 24
@@ -423,8 +423,8 @@ Rows 34 to 36 are its findings 31 to 33, in order.
      - medium
      - A 1.0 mV step at the pins, and one source of 1 MOhm a side while tracking, since the
        pins are disconnected in the calibration configuration.
-     - ``track`` ends at 27 us: four or five fine steps, eight or ten decisions, at every
-       corner.
+     - ``track`` ends at 28.6 us: four or five fine steps, eight or ten decisions, at every
+       corner, with room for six.
 
 Two lesser points of the same review are built as well. en reaches the analog blocks two clocks
 before vga_cal, so a decision counts only if en and track are still seen high two clocks after

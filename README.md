@@ -235,9 +235,9 @@ the synchronisers, counter and code is compared on every clock. The tracking cas
 `make -C rtl cosim` builds two d_cosim libraries, build/vga_cal_cosim.so with the product's
 count of 32 and build/vga_cal_cosim_t2.so with a count of 2, passed to Verilator as
 -GTRACK_COUNT. Only the track bench loads the second one, so that a 1.0 mV step is tracked
-within 27 us of transient. The bench places vga_core and vga_fb as cells, with Vdrift in series
+within 28.6 us of transient. The bench places vga_core and vga_fb as cells, with Vdrift in series
 with one OTA input. After the search, track rises with the source stepped by 0.89 mV and the
-mixer off (1 MOhm a side). Track falls 19.4 us later, the mixer turns on (50 Ohm a side), and
+mixer off (1 MOhm a side). Track falls 21 us later, the mixer turns on (50 Ohm a side), and
 the residual is read at 18 dB and then at 0 dB. The bench lists every decision and the code
 after it in its log.
 

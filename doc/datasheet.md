@@ -138,7 +138,9 @@ corner (extracted cells, 2026-12-25), the last row from the same decks at ff, 1.
 
 Recovery counts the clocks from track rising to the last fine step towards the null. The plan
 allows 176 clocks, 1.55 us of synchronisation and settling and five fine steps of two decisions
-each. After the null the code toggles between two neighbours every 32 decisions in the product,
+each. The search leaves the code up to one fine step from the null, so a device whose search
+ends at the far edge needs one step more, six at ss_cold (194 clocks). The rows are run at
+nominal devices, which take five steps or fewer (doc/notes/tracking_bench.md). After the null the code toggles between two neighbours every 32 decisions in the product,
 so the residual that tracking holds lies within one fine step. At 0 dB the residual after
 tracking is budgeted as follows:
 
@@ -306,7 +308,7 @@ Trim DAC transfer at the pins, 18 dB (extracted cells):
 Tracking a 1.0 mV step at the pins with the logic built for a count of 2 (track bench, extracted
 cells). The code walks one fine step every two decisions until the output changes sign, then
 turns back. The output is shown in the calibration configuration while track is high, and in
-normal mode at 18 dB and then 0 dB after track falls at 25 us:
+normal mode at 18 dB and then 0 dB after track falls at 26.6 us:
 
 ![tracking](tracking.png)
 

@@ -1,0 +1,30 @@
+# Tracking bench
+
+benches/track.sp runs the search, raises track with a 0.89 mV step of the core's offset and
+prints the decisions and the residual after track falls. Three faults of the first versions of
+the bench and one gap in the recovery budget are kept here.
+
+## Faults of the bench
+
+- The decision loop measured one falling edge of cmp_clk past the last decision. A measure
+  that finds nothing voids a signoff run, so every corner failed with no figure. The loop now
+  counts the cmp_clk pulses first, from the integral of cmp_clk, and stops there.
+- The trim bench's seven-bit sweep printed its figures after a second dc sweep, which starts a
+  new plot, and the fine figures were gone by then. They are printed before the second sweep.
+- The code was first decoded from the buffered trim pins. At the carry from 63 to 64 the seven
+  buffers switch a few ps apart, and the decoded code showed 127 for an instant. The bench now
+  decodes the bridge outputs, whose bits switch together. The DAC itself sees the buffered
+  pins, as in the cal bench, and that glitch settles long before the next decision.
+
+## Recovery budget
+
+The plan allows five fine steps for a 1.0 mV step at the pins, 176 clocks with the count of 2.
+The search leaves the code within one fine step of the null, not half a step, because its
+residual spans one coarse step before the half cell is set. A step of d fine steps can therefore
+take up to d + 1 moves. At ss_cold the fine step is 0.229 mV, so d is 4.37 and the worst start
+needs six moves, 194 clocks. The nominal runs start 0.13 to 0.20 mV below the null and take
+five moves at tt and ss_cold (162 clocks) and four at ss_hot and ff_hot (130 clocks). The row is
+judged at nominal devices only. A mismatch sample whose search ends near the far side of its
+fine step would read 194 clocks at ss_cold and miss the row. The bench keeps track high for
+21 us, so that such a case still shows six moves and the reversal that marks the null (the
+thirteenth decision comes at 26.35 us) and prints its figure rather than no figure.
