@@ -148,6 +148,8 @@ Project rows, same run (signoff/vga.toml unless named):
 | residual_offset_yield_cm_low | share of 20 mismatch samples within +-2 mV, 1.62 V, -40 C, mixer CM at VDD/2 - 50 mV (ss_cold) | >= 0.95 | 1.0 (-0.76 to +0.85 mV) | met | extracted, kit buffers from schematic |
 | track_recovery_clocks | clocks from track rising to the last fine step towards the null, 1.0 mV step at the pins, count of 2 | <= 176 | 162 (tt, ss_cold) | met | extracted, kit buffers from schematic |
 | track_residual_18db | residual input offset at 18 dB after track falls, that step tracked | -0.5 to 0.5 mV | -0.198 mV (ss_cold) | met | extracted, kit buffers from schematic |
+| track_residual_18db_mismatch | same, 6 mismatch samples at ss_cold | -0.5 to 0.5 mV | -0.223 mV | met | extracted, kit buffers from schematic |
+| track_recovery_clocks_mismatch | recovery, 6 mismatch samples at ss_cold (stretch, printed only) | <= 176 | 194, 3 of 6 outside | missed, listed | extracted, kit buffers from schematic |
 | gain_mismatch_0db .. _18db | gain error in 20 mismatch samples, tt | +-0.3 dB | 0.097 dB (18 dB, sample 19) | met | extracted |
 | model_offset_yield | model: share of 1000 samples within +-2 mV, 1.62 V, -40 C | >= 0.95 | 1.0 (all corners) | met | model |
 | model_offset_yield_1mv | same within +-1 mV (stretch) | >= 0.95 | 0.965 (ss_cold) | met | model |
@@ -358,7 +360,7 @@ are the drawn ones. `make doc/CELL_layout.png` redraws a picture with layout/plo
 
 ## Crossings
 
-`make crossings` runs cal, sfdr, stb, startup, startup_recovery and headroom through
+`make crossings` runs cal, sfdr, stb, startup, startup_recovery, headroom, trim and track through
 `signoff sim signoff/crossings.toml BENCH --corner CORNER --samples 0`, and headroom and cal again
 at both edges of the input CM range, four runs at a time. The corners are sf and fs with 1.62 V
 and -40 C (sf_cold, fs_cold), ff with 1.62 V and 85 C (ff_low_hot) and ff with 1.98 V and -40 C
@@ -366,8 +368,10 @@ and -40 C (sf_cold, fs_cold), ff with 1.62 V and 85 C (ff_low_hot) and ff with 1
 limits in the last column are the specification's and the project's. crossings.toml simulates
 Magic's extraction finger by finger, so these runs also stand beside the merged netlists of
 signoff/vga.toml. The figures below come from the target's own command on the design of the
-results table (2026-12-25, all four cells extracted, 17 minutes of wall time). One miss is listed
-in signoff/pending.
+results table (2026-12-25, all four cells extracted, 17 minutes of wall time), except the trim
+and track rows, which came from the same command for those two benches alone after the trim_half
+pin was added (2026-12-25). That pin leaves every other bench's circuit as it was. One miss is
+listed in signoff/pending.
 
 | figure | sf_cold | fs_cold | ff_low_hot | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
@@ -389,6 +393,10 @@ in signoff/pending.
 | CMFB pair V_DS (V) | 0.471 | 0.794 | 0.791 | 0.889 | >= 0.2 | extracted |
 | output CM less VDD/2, mixer at VDD/2 (mV) | +2.91 | -3.47 | +4.36 | -1.26 | +-10 | extracted |
 | same, mixer at VDD/2 - 50 mV / + 50 mV (mV) | +2.91 / +5.76 | -9.39 / -3.47 | +4.36 / +8.04 | -3.36 / -1.26 | +-10 | extracted |
+| fine step at the pins, 18 dB (mV) | 0.225 | 0.231 | 0.306 | 0.231 | | extracted |
+| fine DNL, most negative (LSB) | -0.100 | -0.071 | -0.059 | -0.035 | >= -0.5 | extracted |
+| tracking recovery, count of 2 (clocks) | 162 | 162 | 130 | 162 | <= 176 | extracted |
+| residual after track falls, 18 dB / 0 dB (mV) | -0.213 / -0.382 | -0.185 / -0.331 | +0.070 / +0.124 | -0.180 / -0.324 | +-0.5 at 18 dB | extracted |
 
 The miss: at fs_cold with the mixer at VDD/2 - 50 mV the main tail has 0.191 V, against 0.2 V.
 The pair already sits in its isolated p-well with the bulk on the tail and is 1.1 times as wide,

@@ -126,7 +126,8 @@ input. The source steps by 0.89 mV (1.0 mV at the pins at 18 dB) when track rise
 The pins are driven through 1 MOhm a side, a mixer that is off, while track is high, and through
 50 Ohm after it falls. The logic is vga_cal built with a count of 2 in place of 32, so a fine
 step takes two decisions. Figures from `signoff sim signoff/vga.toml track` and `trim` at each
-corner (extracted cells, 2026-12-25), the last row from the same decks at ff, 1.98 V, -40 C:
+corner (extracted cells, 2026-12-25), and the last row from `make crossings` at sf, 1.62 V,
+-40 C, where the fine step is smallest:
 
 | corner | fine step at the pins, 18 dB (mV) | fine DNL (LSB) | decisions to the null | recovery (clocks) | residual after track falls, 18 dB (mV) | same, 0 dB (mV) |
 |---|---|---|---|---|---|---|
@@ -134,13 +135,14 @@ corner (extracted cells, 2026-12-25), the last row from the same decks at ff, 1.
 | ss_cold | 0.229 | -0.099 to +0.018 | 10 | 162 | -0.198 | -0.354 |
 | ss_hot | 0.308 | -0.073 to +0.018 | 8 | 130 | +0.076 | +0.135 |
 | ff_hot | 0.308 | -0.036 to +0.018 | 8 | 130 | +0.086 | +0.155 |
-| ff, 1.98 V, -40 C | 0.231 | -0.035 to +0.017 | 10 | 162 | -0.180 | -0.324 |
+| sf, 1.62 V, -40 C | 0.225 | -0.100 to +0.018 | 10 | 162 | -0.213 | -0.382 |
 
 Recovery counts the clocks from track rising to the last fine step towards the null. The plan
 allows 176 clocks, 1.55 us of synchronisation and settling and five fine steps of two decisions
 each. The search leaves the code up to one fine step from the null, so a device whose search
-ends at the far edge needs one step more, six at ss_cold (194 clocks). The rows are run at
-nominal devices, which take five steps or fewer (doc/notes/tracking_bench.md). After the null the code toggles between two neighbours every 32 decisions in the product,
+ends at the far edge needs one step more, six at ss_cold (194 clocks). Nominal devices take five
+steps or fewer at every corner. Of six mismatch samples at ss_cold, three took six steps, and the
+residual at 18 dB stayed within -0.22 to +0.21 mV (doc/notes/tracking_bench.md). After the null the code toggles between two neighbours every 32 decisions in the product,
 so the residual that tracking holds lies within one fine step. At 0 dB the residual after
 tracking is budgeted as follows:
 
@@ -225,6 +227,8 @@ unless the row names fewer.
 | residual_offset_yield_cm_low | share of 20 mismatch samples within +-2 mV after calibration, 1.62 V, -40 C, input CM VDD/2 - 50 mV | >= 0.95 | 1.0 | ss_cold | extracted |
 | track_recovery_clocks | clocks from track rising to the last fine step towards the null, 1.0 mV step at the pins, count of 2 | <= 176 | 162 | tt, ss_cold | extracted |
 | track_residual_18db | residual input offset at 18 dB after track falls, 1.0 mV step tracked | +-0.5 mV | -0.198 mV | ss_cold | extracted |
+| track_residual_18db_mismatch | same, 6 mismatch samples | +-0.5 mV | -0.223 mV | ss_cold | extracted |
+| track_recovery_clocks_mismatch | recovery, 6 mismatch samples (stretch) | <= 176 | 194, 3 of 6 outside | ss_cold | extracted |
 | output_cm_error_mismatch | output CM less VDD/2, 20 mismatch samples (stretch) | +-10 mV | +10.72 mV, 1 of 20 outside | tt | extracted |
 | gain_mismatch_0db .. _18db | gain error in 20 mismatch samples, tt | +-0.3 dB | 0.097 dB | 18 dB, sample 19 | extracted |
 | model_offset_yield | 1000 samples within +-2 mV, 1.62 V, -40 C | >= 0.95 | 1.0 | every corner | model |

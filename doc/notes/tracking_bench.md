@@ -24,7 +24,12 @@ residual spans one coarse step before the half cell is set. A step of d fine ste
 take up to d + 1 moves. At ss_cold the fine step is 0.229 mV, so d is 4.37 and the worst start
 needs six moves, 194 clocks. The nominal runs start 0.13 to 0.20 mV below the null and take
 five moves at tt and ss_cold (162 clocks) and four at ss_hot and ff_hot (130 clocks). The row is
-judged at nominal devices only. A mismatch sample whose search ends near the far side of its
-fine step would read 194 clocks at ss_cold and miss the row. The bench keeps track high for
+judged at nominal devices. In six mismatch samples at ss_cold (`signoff sim signoff/vga.toml
+track --corner ss_cold --samples 6`, 2026-12-25) the search left codes 61 to 65, and three
+samples took six steps, 194 clocks. Their residual after track fell stayed within -0.22 to
++0.21 mV at 18 dB. The stretch row track_recovery_clocks_mismatch prints this case, and
+signoff/pending lists it. The extra step follows from the search's resolution, and the
+decision spacing and the count are fixed by the plan, so the budget itself would have to allow
+one more step. The bench keeps track high for
 21 us, so that such a case still shows six moves and the reversal that marks the null (the
 thirteenth decision comes at 26.35 us) and prints its figure rather than no figure.
