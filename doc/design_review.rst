@@ -414,9 +414,10 @@ Rows 34 to 36 are its findings 31 to 33, in order.
        high at done. The half cell's switches take the same gates as a bit's, so trim_half
        high steers it as trim0 high steers its unit.
      - ``trim`` over the 128 codes: fine DNL -0.099 to +0.018 LSB (rows
-       ``trim_fine_dnl_low`` and ``_high``). ``track``: the code moves through the
-       neighbours of the search's code, residual within one fine step. ``cal``: the same code
-       and residual as before the pin.
+       ``trim_fine_dnl_low`` and ``_high``). ``track``: the code walks one fine
+       step at a time from the search's code to the null, and the residual after track falls
+       is within one fine step at every corner. ``cal``: code 31 and -0.230 mV at tt, as
+       before the pin. The logic bench checks trim_half low in the search and high at done.
    * - 36
      - After the search and 1.55 us of synchronisation and settling, a 1.5 mV step is 6.5
        fine steps at ss_cold, which ends the bench past 30 us.

@@ -173,8 +173,8 @@ gain margin in each case. Phase margins in degrees, worst of the four gains unle
 Every operating point of these runs converged through ngspice's gmin stepping; none needed the
 transient fallback that an earlier ff_hot run used.
 
-The trim bench (benches/trim.sp) steps the code through all 64 values at 18 dB and refers
-each step to the pins. The headroom bench reads node voltages only, at 18 dB and in calibration
+The trim bench (benches/trim.sp) steps the seven-bit code through all 128 values at 18 dB and
+refers each step to the pins. Its six-bit figures come from the 64 codes with trim_half set. The headroom bench reads node voltages only, at 18 dB and in calibration
 mode. It places vga_core, vga_fb and vcm_ref itself: with the core inside the vga cell the
 extracted run could not resolve v(x18.xcore.xota.tail), while v(xcore18.xota.tail) resolves on
 the schematic and on the extracted core alike. ol_gain drives
@@ -213,8 +213,8 @@ a figure that signoff judges.
 
 Tracking reuses the power-up configuration and the same comparator and DAC. Its timing and the
 receiver's contract are in the datasheet. The code that the search leaves becomes the upper six
-bits of a seven-bit code whose LSB is the half-step cell. Since the cell now has its own pin
-(trim_half) and is steered as trim0 steers its unit, the seven-bit code is monotonic. The trim
+bits of a seven-bit code whose LSB is the half-step cell. The cell has its own pin (trim_half)
+and is steered as trim0 steers its unit, so the seven-bit code is monotonic. The trim
 bench sweeps all 128 codes and holds every fine step to the mean fine step
 (trim_fine_dnl_low and _high).
 

@@ -137,14 +137,14 @@ corner (extracted cells, 2026-12-25), and the last row from `make crossings` at 
 | ff_hot | 0.308 | -0.036 to +0.018 | 8 | 130 | +0.086 | +0.155 |
 | sf, 1.62 V, -40 C | 0.225 | -0.100 to +0.018 | 10 | 162 | -0.213 | -0.382 |
 
-Recovery counts the clocks from track rising to the last fine step towards the null. The plan
-allows 176 clocks, 1.55 us of synchronisation and settling and five fine steps of two decisions
-each. The search leaves the code up to one fine step from the null, so a device whose search
-ends at the far edge needs one step more, six at ss_cold (194 clocks). Nominal devices take five
-steps or fewer at every corner. Of six mismatch samples at ss_cold, three took six steps, and the
-residual at 18 dB stayed within -0.22 to +0.21 mV (doc/notes/tracking_bench.md). After the null the code toggles between two neighbours every 32 decisions in the product,
-so the residual that tracking holds lies within one fine step. At 0 dB the residual after
-tracking is budgeted as follows:
+Recovery counts the clocks from track rising to the last fine step towards the null. Its budget
+is 176 clocks, 1.55 us of synchronisation and settling and five fine steps of two decisions each.
+The search leaves the code up to one fine step from the null, so a device whose search ends at
+the far edge needs one step more, six at ss_cold (194 clocks). Nominal devices take five steps or
+fewer at every corner. Of six mismatch samples at ss_cold, three took six steps, and the residual
+at 18 dB stayed within -0.22 to +0.21 mV (doc/notes/tracking_bench.md). After the null the code
+toggles between two neighbours every 32 decisions in the product, so the residual that tracking
+holds lies within one fine step. At 0 dB the residual after tracking is budgeted as follows:
 
 | term | at the pins, 0 dB |
 |---|---|

@@ -18,18 +18,19 @@ the bench and one gap in the recovery budget are kept here.
 
 ## Recovery budget
 
-The plan allows five fine steps for a 1.0 mV step at the pins, 176 clocks with the count of 2.
+The budget allows five fine steps for a 1.0 mV step at the pins, 176 clocks with the count of 2.
 The search leaves the code within one fine step of the null, not half a step, because its
 residual spans one coarse step before the half cell is set. A step of d fine steps can therefore
 take up to d + 1 moves. At ss_cold the fine step is 0.229 mV, so d is 4.37 and the worst start
-needs six moves, 194 clocks. The nominal runs start 0.13 to 0.20 mV below the null and take
-five moves at tt and ss_cold (162 clocks) and four at ss_hot and ff_hot (130 clocks). The row is
-judged at nominal devices. In six mismatch samples at ss_cold (`signoff sim signoff/vga.toml
-track --corner ss_cold --samples 6`, 2026-12-25) the search left codes 61 to 65, and three
-samples took six steps, 194 clocks. Their residual after track fell stayed within -0.22 to
-+0.21 mV at 18 dB. The stretch row track_recovery_clocks_mismatch prints this case, and
-signoff/pending lists it. The extra step follows from the search's resolution, and the
-decision spacing and the count are fixed by the plan, so the budget itself would have to allow
-one more step. The bench keeps track high for
-21 us, so that such a case still shows six moves and the reversal that marks the null (the
-thirteenth decision comes at 26.35 us) and prints its figure rather than no figure.
+needs six moves, 194 clocks. The nominal runs take five moves at tt and ss_cold (162 clocks) and
+four at ss_hot and ff_hot (130 clocks), and the rows are judged at nominal devices.
+
+In six mismatch samples at ss_cold (`signoff sim signoff/vga.toml track --corner ss_cold
+--samples 6`, 2026-12-25) the search left the seven-bit code at 61 to 65, and three samples took
+six steps, 194 clocks. Their residual after track fell stayed within -0.22 to +0.21 mV at 18 dB.
+The stretch row track_recovery_clocks_mismatch prints this case, and signoff/pending lists it.
+The extra step follows from the search's resolution, while the decision spacing and the count
+are fixed by the architecture, so only a budget of six steps would hold it.
+
+The bench keeps track high for 21 us, so that such a case still shows six moves and the reversal
+that marks the null (the thirteenth decision comes at 26.35 us) and prints its figure.
