@@ -432,5 +432,5 @@ before vga_cal, so a decision counts only if en and track are still seen high tw
 it is read (logic bench, en falling around a decision). A receiver without idle slots gets no
 tracking, which the datasheet states. The comparator's kick and noise, left open by the review
 of the landing with every cell drawn, are run by the kickback bench: the differential kick is
-gone by the next decision at every corner, and the noise estimate adds 0.22 to 0.39 mV as
+gone by the next decision at every corner (row ``kick_residue``), and the noise estimate adds 0.22 to 0.39 mV as
 3 sigma at the pins at 0 dB (doc/notes/comparator_kickback.md).

@@ -114,7 +114,7 @@ extracted in those runs too.
 | model_sfdr_agreement | model SFDR less transistor SFDR, same tone and record | +-3 dB | -2.56 dB (ff_hot) | met | model against extracted |
 | logic_bench | failures of the logic bench | 0 | 0 | met | RTL, Icarus |
 | logic_reset | unknown outputs after reset | 0 | 0 | met | RTL, Icarus |
-| flow_setup_slack | routed logic, slow and fast, 5% derate | >= 0 ns | 77.571 ns (slow) | met | routed vga_cal, OpenROAD |
+| flow_setup_slack | routed logic, slow and fast, 5% derate | >= 0 ns | 77.335 ns (slow) | met | routed vga_cal, OpenROAD |
 | flow_hold_slack | same, hold | >= 0 ns | 0.155 ns (fast) | met | routed vga_cal, OpenROAD |
 | flow_violations | routing DRC and antenna | 0 | 0 | met | routed vga_cal, OpenROAD |
 
@@ -150,6 +150,7 @@ Project rows, same run (signoff/vga.toml unless named):
 | track_residual_18db | residual input offset at 18 dB after track falls, that step tracked | -0.5 to 0.5 mV | -0.198 mV (ss_cold) | met | extracted, kit buffers from schematic |
 | track_residual_18db_mismatch | same, 6 mismatch samples at ss_cold | -0.5 to 0.5 mV | -0.223 mV | met | extracted, kit buffers from schematic |
 | track_recovery_clocks_mismatch | recovery, 6 mismatch samples at ss_cold (stretch, printed only) | <= 176 | 194, 3 of 6 outside | missed, listed | extracted, kit buffers from schematic |
+| kick_residue | comparator kick left on the outputs at the next decision, 1.6 us later, at the pins | -10 to 10 uV | -0.00003 uV (ss_cold) | met | extracted, kit buffer from schematic |
 | gain_mismatch_0db .. _18db | gain error in 20 mismatch samples, tt | +-0.3 dB | 0.097 dB (18 dB, sample 19) | met | extracted |
 | model_offset_yield | model: share of 1000 samples within +-2 mV, 1.62 V, -40 C | >= 0.95 | 1.0 (all corners) | met | model |
 | model_offset_yield_1mv | same within +-1 mV (stretch) | >= 0.95 | 0.965 (ss_cold) | met | model |
@@ -245,8 +246,10 @@ after it in its log.
 
 The kickback bench clocks the comparator on the VGA's outputs at 18 dB in the calibration
 configuration and in normal mode, and estimates the comparator's input noise from .noise of a
-copy of its input pair at the start of evaluation (doc/notes/comparator_kickback.md). It has no
-row. Its figures are printed for the tracking budget in the datasheet.
+copy of its input pair at the start of evaluation (doc/notes/comparator_kickback.md). Its row,
+kick_residue, holds the kick left on the outputs at the next decision within +-10 uV at the
+pins, a twentieth of the smallest fine step. Its other figures are printed for the tracking
+budget in the datasheet.
 
 ## Model
 
@@ -279,12 +282,12 @@ also runs at 1.62 V and -40 C for the yield; ss_cold is there already, and ss_ho
 | figure | tt | ss_cold | ss_hot | ff_hot | tt, 1.62 V, -40 C | ff_hot, 1.62 V, -40 C |
 |---|---|---|---|---|---|---|
 | SFDR, model (dBc) | 94.60 | 84.94 | 84.23 | 93.70 | 92.00 | 93.56 |
-| SFDR, transistors (dBc) | 95.50 | 84.59 | 84.79 | 96.26 | 92.30 | 94.22 |
-| model less transistors (dB) | -0.90 | +0.35 | -0.56 | -2.56 | -0.30 | -0.65 |
+| SFDR, transistors (dBc) | 95.53 | 84.59 | 84.79 | 96.26 | 92.30 | 94.22 |
+| model less transistors (dB) | -0.94 | +0.35 | -0.56 | -2.56 | -0.30 | -0.65 |
 | SFDR of the 4096-point spectrum with noise (dBc) | 86.47 | 87.31 | 84.28 | 85.98 | 87.80 | 88.37 |
 | SNR of the 4096-point spectrum (dB) | 62.20 | 63.04 | 60.70 | 61.71 | 63.53 | 64.10 |
 | yield within +-2 mV | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
-| yield within +-1 mV | 0.973 | 0.965 | 0.960 | 0.941 | 0.981 | 0.981 |
+| yield within +-1 mV | 0.974 | 0.965 | 0.960 | 0.941 | 0.981 | 0.981 |
 | worst residual (mV) | 1.60 | 1.54 | 1.58 | 1.84 | 1.34 | 1.33 |
 | offset sigma before trim, OTA input (mV) | 0.698 | 0.681 | 0.701 | 0.698 | 0.689 | 0.686 |
 | trim step at the pins (mV) | 0.539 | 0.459 | 0.616 | 0.616 | 0.456 | 0.453 |
@@ -312,12 +315,13 @@ count. The clock is 10 MHz with a 5% derate (early 0.95, late 1.05), and the por
 
 | figure | slow | fast |
 |---|---|---|
-| setup slack (ns) | 77.571 | 78.955 |
-| hold slack (ns) | 0.497 | 0.155 |
+| setup slack (ns) | 77.335 | 78.898 |
+| hold slack (ns) | 0.581 | 0.155 |
 | routing DRC and antenna violations | 0 | |
 
-The block has 193 cells after synthesis (32 flip-flops) and 291 after the clock tree and
-repair, on a 5561 um2 die at 40% utilisation. The run takes 90 s of wall time on two cores.
+With the tracking mode the block has 357 cells after synthesis (51 flip-flops) and 389 after
+the clock tree and repair, tap cells aside, on a 98.8 um square die at 38% utilisation. The run
+took 225 s of wall time on two cores in CI, beside the other runs.
 
 ## Layout
 

@@ -163,7 +163,7 @@ mismatch samples at ss, 1.62 V, -40 C with the pins at VDD/2 - 50 mV, every resi
 
 The comparator's differential kick peaks at 112 to 288 uV at the pins during evaluation and is
 within 1 uV 110 ns after cmp_clk rises, so nothing of it is left at the next decision
-(kickback bench, doc/notes/comparator_kickback.md). Its noise figure is an estimate from .noise
+(kickback bench, row kick_residue, doc/notes/comparator_kickback.md). Its noise figure is an estimate from .noise
 of its input pair at the start of evaluation.
 
 ## Characteristics
@@ -229,6 +229,7 @@ unless the row names fewer.
 | track_residual_18db | residual input offset at 18 dB after track falls, 1.0 mV step tracked | +-0.5 mV | -0.198 mV | ss_cold | extracted |
 | track_residual_18db_mismatch | same, 6 mismatch samples | +-0.5 mV | -0.223 mV | ss_cold | extracted |
 | track_recovery_clocks_mismatch | recovery, 6 mismatch samples (stretch) | <= 176 | 194, 3 of 6 outside | ss_cold | extracted |
+| kick_residue | comparator kick left on the outputs at the next decision, 1.6 us later, at the pins | +-10 uV | -0.00003 uV | ss_cold | extracted |
 | output_cm_error_mismatch | output CM less VDD/2, 20 mismatch samples (stretch) | +-10 mV | +10.72 mV, 1 of 20 outside | tt | extracted |
 | gain_mismatch_0db .. _18db | gain error in 20 mismatch samples, tt | +-0.3 dB | 0.097 dB | 18 dB, sample 19 | extracted |
 | model_offset_yield | 1000 samples within +-2 mV, 1.62 V, -40 C | >= 0.95 | 1.0 | every corner | model |

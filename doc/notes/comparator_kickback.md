@@ -48,7 +48,8 @@ The falling edge adds a few uV for about 10 ns, and 200 ns after the rising edge
 is under 0.1 uV. At every corner the outputs are within 1 uV at the pins 107 to 110 ns after the
 rising edge. At the next decision, 1.6 us later, the baseline matches the first one to within
 0.01 uV at the pins, the resolution of the run. Nothing of one decision's kick is left at the
-next.
+next. The project row kick_residue holds that residue within +-10 uV at the pins, a twentieth of
+the smallest fine step, at every corner in CI.
 
 A kick cannot bias its own decision by more than the deviation that is present before the latch
 nodes start to fall, 36 to 74 uV at the comparator inputs (4.5 to 9.2 uV at the pins). That is
