@@ -310,12 +310,13 @@ def residual_histogram(runs):
 # TRIM DAC
 
 def trim_transfer(runs):
+    codes = 2 * model.TRIM_CODES
     sources, tables = [], {}
     for corner in CORNERS:
-        path = os.path.join(run_folder(runs, "trim", corner), "trim_out.txt")
-        table = read_table(path, 2, rows=model.TRIM_CODES)
-        if not np.array_equal(table[:, 0], np.arange(model.TRIM_CODES)):
-            raise InputError(f"{path}: codes are not 0..{model.TRIM_CODES - 1}")
+        path = os.path.join(run_folder(runs, "trim", corner), "trim_fine_out.txt")
+        table = read_table(path, 2, rows=codes)
+        if not np.array_equal(table[:, 0], np.arange(codes)):
+            raise InputError(f"{path}: codes are not 0..{codes - 1}")
         tables[corner] = table
         sources.append(path)
 
@@ -325,25 +326,25 @@ def trim_transfer(runs):
     for corner in CORNERS:
         code, pin_mv = tables[corner][:, 0], tables[corner][:, 1]
 
-        # DNL as the trim bench reads it, each step against the mean step over the span.
+        # DNL as the trim bench reads it, each fine step against the mean fine step.
         step, error = model.trim_dnl(pin_mv)
         style, width = CORNER_STYLES[corner]
         transfer.plot(code, pin_mv, style, linewidth=width, color=TRIM_COLOURS[corner],
-                      marker=".", markersize=3, label=f"{corner}, mean step {step:.3f} mV")
+                      marker=".", markersize=2, label=f"{corner}, mean fine step {step:.3f} mV")
         dnl.plot(code[1:], error, style, linewidth=width, color=TRIM_COLOURS[corner],
-                 marker=".", markersize=3)
+                 marker=".", markersize=2)
     for sign in (-1, 1):
         dnl.axhline(sign * DNL_LIMIT_LSB, linestyle="--", color="0.3", linewidth=0.9)
 
-    transfer.set_xlim(-1, model.TRIM_CODES)
+    transfer.set_xlim(-1, codes)
     transfer.set_ylabel("Offset at the pins (mV)")
-    transfer.set_title("Trim DAC transfer at 18 dB, extracted cells", fontsize=10)
+    transfer.set_title("Seven-bit trim transfer at 18 dB, extracted cells", fontsize=10)
     transfer.grid(True, color="0.88")
     transfer.legend(fontsize=7, loc="upper left")
     plt.setp(transfer.get_xticklabels(), visible=False)
     dnl.set_ylim(-1.5 * DNL_LIMIT_LSB, 1.5 * DNL_LIMIT_LSB)
-    dnl.set_xlabel("Trim code")
-    dnl.set_ylabel("DNL (LSB)")
+    dnl.set_xlabel("Code {trim, trim_half}")
+    dnl.set_ylabel("DNL (fine LSB)")
     dnl.grid(True, color="0.88")
     footer = f"trim bench on the {EXTRACTED}\n{run_name(runs)}, {', '.join(CORNERS)}"
     return fig, "trim_transfer.png", footer, sources

@@ -80,7 +80,7 @@ read. The datasheet gives the timing and the receiver's side of the contract.
 ## Results
 
 Run: `.ci/run` on a fresh clone with an empty HOME and the shared folder beside it, 2026-12-25,
-in 1084 s. signoff/vga.toml ends SIGNOFF PASS, with 53 of 53 spec items met and 3 of 3 faults
+in 1355 s. signoff/vga.toml ends SIGNOFF PASS, with 60 of 60 spec items met and 4 of 4 faults
 caught, and the four cell configurations end SIGNOFF PASS. In signoff/vga.toml all four cells
 (vga_core, vga_fb, vcm_ref and sa_comp) run from their layouts, extracted by Magic with
 capacitance only, with every group of identical parallel fingers merged into one card (`make
@@ -150,7 +150,7 @@ Project rows, same run (signoff/vga.toml unless named):
 | track_residual_18db | residual input offset at 18 dB after track falls, that step tracked | -0.5 to 0.5 mV | -0.198 mV (ss_cold) | met | extracted, kit buffers from schematic |
 | track_residual_18db_mismatch | same, 6 mismatch samples at ss_cold | -0.5 to 0.5 mV | -0.223 mV | met | extracted, kit buffers from schematic |
 | track_recovery_clocks_mismatch | recovery, 6 mismatch samples at ss_cold (stretch, printed only) | <= 176 | 194, 3 of 6 outside | missed, listed | extracted, kit buffers from schematic |
-| kick_residue | comparator kick left on the outputs at the next decision, 1.6 us later, at the pins | -10 to 10 uV | -0.00003 uV (ss_cold) | met | extracted, kit buffer from schematic |
+| kick_residue | comparator kick left on the outputs at the next decision, 1.6 us later, at the pins | -10 to 10 uV | 0 uV (every corner) | met | extracted, kit buffer from schematic |
 | gain_mismatch_0db .. _18db | gain error in 20 mismatch samples, tt | +-0.3 dB | 0.097 dB (18 dB, sample 19) | met | extracted |
 | model_offset_yield | model: share of 1000 samples within +-2 mV, 1.62 V, -40 C | >= 0.95 | 1.0 (all corners) | met | model |
 | model_offset_yield_1mv | same within +-1 mV (stretch) | >= 0.95 | 0.965 (ss_cold) | met | model |
@@ -430,11 +430,11 @@ is signed off. Today every configuration in signoff/ ends SIGNOFF PASS.
 
 What is not met or not built yet is in signoff/pending, which `make test` prints. signoff/vga.toml
 runs beside the four cell configurations, which run one after another; each configuration's log
-is printed whole once all have ended. A whole `.ci/run` took 1084 s on 8 cores with the four
-corners (2026-12-25, the results table's run): signoff/vga.toml's spec items 908 s, most of it
-the 72 calibration runs side by side with the model bench, and its three faults 144 s. The
-merged netlists made each simulation about five times faster than in the 3231 s run before them
-(doc/notes/simulation_time.md).
+is printed whole once all have ended. A whole `.ci/run` took 1355 s on 8 cores with the four
+corners (2026-12-25, the results table's run): signoff/vga.toml's spec items 1137 s, most of it
+the 92 calibration runs and the 10 tracking runs side by side with the model bench, and its four
+faults 172 s. The merged netlists made each simulation about five times faster than in the
+3231 s run before them (doc/notes/simulation_time.md).
 
 Outside CI:
 
@@ -489,10 +489,11 @@ Outside CI:
 - CPU time on the schematic core (2026-12-24, 8 cores, one ngspice thread a run): one cal run at ss_cold,
   `signoff sim signoff/vga.toml cal --corner ss_cold --samples 0`, 29 s; one SFDR run,
   `signoff sim signoff/vga.toml sfdr --corner tt`, 10.6 s.
-- CI: the whole `.ci/run` on a fresh clone with an empty HOME took 1084 s of wall time with
-  the four corners and the merged netlists (2026-12-25, results table above; 977 s in an
-  earlier run with eight comparator seeds in the model bench and no ac or noise runs at the
-  edges of the input CM range), and 3231 s with
+- CI: the whole `.ci/run` on a fresh clone with an empty HOME took 1355 s of wall time with
+  the four corners, the merged netlists and the tracking mode (2026-12-25, results table above;
+  1395 s in the run before it, which lacked the row kick_residue and so skipped the kickback
+  bench; 1084 s before the tracking mode, and 977 s with eight comparator seeds in the model
+  bench and no ac or noise runs at the edges of the input CM range), and 3231 s with
   every finger simulated (2026-12-25, crossing runs beside it). With three corners and all four cells
   drawn it took 1534 s, with only the core drawn 1430 s, before the model and the flow 1147 to
   1343 s, and before the layout 310 s.

@@ -168,12 +168,12 @@ of its input pair at the start of evaluation.
 
 ## Characteristics
 
-One run made every figure below: `.ci/run` on a fresh clone, 2026-12-25. signoff/vga.toml and
-the four cell configurations ended SIGNOFF PASS. "Extracted" means the four cells (vga_core,
-vga_fb, vcm_ref, sa_comp) from their layouts, extracted by Magic with capacitance only and
-simulated with identical parallel fingers merged into one instance; the cal and startup
-benches also carry the kit's sky130_fd_sc_hd buffers between the logic and the IP from their
-schematics. "Model" means nosvel/model.py with its parameters from block runs at the same
+One run made every figure below: `.ci/run` on a fresh clone, 2026-12-25, in 1355 s.
+signoff/vga.toml and the four cell configurations ended SIGNOFF PASS. "Extracted" means the four
+cells (vga_core, vga_fb, vcm_ref, sa_comp) from their layouts, extracted by Magic with
+capacitance only and simulated with identical parallel fingers merged into one instance. The
+cal, track, kickback and startup benches also carry the kit's sky130_fd_sc_hd buffers between the
+logic and the IP from their schematics. "Model" means nosvel/model.py with its parameters from block runs at the same
 corner. The worst figure is taken over tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high
 R and C), ss_hot (ss, 1.62 V, 85 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C)
 unless the row names fewer.
@@ -229,7 +229,7 @@ unless the row names fewer.
 | track_residual_18db | residual input offset at 18 dB after track falls, 1.0 mV step tracked | +-0.5 mV | -0.198 mV | ss_cold | extracted |
 | track_residual_18db_mismatch | same, 6 mismatch samples | +-0.5 mV | -0.223 mV | ss_cold | extracted |
 | track_recovery_clocks_mismatch | recovery, 6 mismatch samples (stretch) | <= 176 | 194, 3 of 6 outside | ss_cold | extracted |
-| kick_residue | comparator kick left on the outputs at the next decision, 1.6 us later, at the pins | +-10 uV | -0.00003 uV | ss_cold | extracted |
+| kick_residue | comparator kick left on the outputs at the next decision, 1.6 us later, at the pins | +-10 uV | 0 uV | every corner | extracted |
 | output_cm_error_mismatch | output CM less VDD/2, 20 mismatch samples (stretch) | +-10 mV | +10.72 mV, 1 of 20 outside | tt | extracted |
 | gain_mismatch_0db .. _18db | gain error in 20 mismatch samples, tt | +-0.3 dB | 0.097 dB | 18 dB, sample 19 | extracted |
 | model_offset_yield | 1000 samples within +-2 mV, 1.62 V, -40 C | >= 0.95 | 1.0 | every corner | model |
@@ -306,7 +306,8 @@ transistor samples marked:
 
 ![residual](residual_histogram.png)
 
-Trim DAC transfer at the pins, 18 dB (extracted cells):
+Transfer of the seven-bit code {trim, trim_half} at the pins, 18 dB, with each fine step against
+the mean fine step (extracted cells):
 
 ![trim](trim_transfer.png)
 

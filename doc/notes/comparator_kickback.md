@@ -19,9 +19,9 @@ before its own edge, and each later baseline with the first one, so that any tai
 over the decisions shows as a residue. Differential figures at the outputs are referred to the
 pins by dividing by 8.
 
-All figures below come from `signoff sim signoff/vga.toml kickback --corner C --samples 0` at
-the four corners on 2026-12-25, with the extracted cells (merged fingers, `make simulated`). A
-run takes about 25 s.
+All figures below come from the kickback bench at the four corners in the CI run of 2026-12-25
+(`.ci/run` on a fresh clone, signoff/vga.toml), with the extracted cells (merged fingers, `make
+simulated`). A run takes about 25 s.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -31,11 +31,11 @@ run takes about 25 s.
 | differential kick, peak at the OTA inputs (uV) | 304.8 | 183.6 | 273.6 | 427.8 |
 | differential deviation before the latch nodes fall, at the pins (uV) | 8.0 | 4.5 | 7.1 | 9.2 |
 | within 1 uV at the pins, from the rising edge (ns) | 110.0 | 107.1 | 108.8 | 107.2 |
-| residue at the next decision, at the pins (uV) | 0 | -0.00003 | 0 | 0 |
+| residue at the next decision, at the pins (uV) | 0 | 0 | 0 | 0 |
 | normal mode: differential kick at the pins (uV) | 197.5 | 99.3 | 176.9 | 291.3 |
 | normal mode: CM kick at the outputs (mV) | 9.09 | 5.72 | 7.97 | 12.66 |
 | normal mode: within 1 uV at the pins (ns) | 107.5 | 107.6 | 108.6 | 138.7 |
-| integration time t_int (ps) | 590 | 1267 | 1044 | 388 |
+| integration time t_int (ps) | 590 | 1267 | 1042 | 388 |
 | pair noise density, differential, 100 MHz (nV/rtHz) | 15.6 | 15.3 | 21.3 | 16.9 |
 | comparator input noise, estimate (uV rms) | 434 | 303 | 456 | 550 |
 | the same as 3 sigma at the pins at 0 dB, estimate (uV) | 310 | 216 | 326 | 393 |
