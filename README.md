@@ -16,7 +16,7 @@ through the stock OpenROAD flow. The datasheet is doc/datasheet.md.
 
 On a fresh machine of this kind, two commands from the project's root do all the set-up:
 
-    make cal    # builds the d_cosim library, the GDS and the simulated netlists, then calibrates at tt, also with the mixer 50 mV low and high, and prints residual_mv and code (66 s in a fresh clone)
+    make cal    # builds the d_cosim libraries, the GDS and the simulated netlists, then calibrates at tt, also with the mixer 50 mV low and high, and prints residual_mv and code (72 s in a fresh clone)
     make test   # what CI runs: pytest, then signoff run on every configuration in signoff/
 
 The section on set-up and use below lists the tools that they need.
@@ -418,7 +418,7 @@ true gmin or source stepping, so that run takes about seven minutes finger by fi
 
 Two commands do all the work on a fresh machine of this kind, from the project's root:
 
-    make cal      # builds the d_cosim library and the core's GDS, runs the calibration at tt: prints residual_mv and code
+    make cal      # builds the d_cosim libraries, the GDS and the simulated netlists, runs the calibration at tt: prints residual_mv and code
     make test     # pytest of the spectrum code and the model, then signoff run on every configuration in signoff/
 
 `.ci/run` installs what these use (apt: make, patch; pip, in build/venv: pytest and numpy) and calls `make test`. The project needs these tools on the machine: ngspice
