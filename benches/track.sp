@@ -15,6 +15,9 @@ Nosvel VGA offset tracking after power-up, logic in the loop with a tracking cou
 .param t_release=26.62u
 .param t_gain0=27.8u
 .options num_threads=1 klu
+.csparam t_track={t_track}
+.csparam t_release={t_release}
+.csparam t_gain0={t_gain0}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -101,7 +104,10 @@ Cn voutn 0 2p
 .control
 save v(vdd) v(xp) v(xp_core) v(voutp) v(voutn) v(cmp_clk) v(cmp) v(done) v(cal) v(track)
 + v(trim0_l) v(trim1_l) v(trim2_l) v(trim3_l) v(trim4_l) v(trim5_l) v(trim_half_l)
-tran 1n 28.6u 0 20n
+* The windows at 18 and 0 dB are the last 200 ns before and the last 200 ns of the 800 ns after
+* the gain pins select 0 dB.
+let t_stop = t_gain0 + 800n
+tran 1n $&t_stop 0 20n
 let vsupply = v(vdd)[0]
 let vhalf = vsupply / 2
 let vdiff = v(voutp) - v(voutn)
@@ -118,25 +124,23 @@ wrdata track_out.txt code7 pins_mv
 * POWER-UP
 let t_done = -1
 meas tran t_done when v(done)=$&vhalf rise=1
-if t_done lt 0 | t_done gt 5.6u
+if t_done lt 0 | t_done gt t_track
   echo "track: done did not rise before track"
   quit 1
 end
-meas tran code_done find v(code7) at=5.6u
+meas tran code_done find v(code7) at=$&t_track
 
 * DECISIONS
 * cmp is read as cmp_clk falls, and the code two clocks later, once a decision is committed.
-let t_first = 5.62u
 let first = -1
 let flip = -1
 let last_move = -1
 let code_before = code_done
-meas tran pulse_area integ v(cmp_clk) from=$&t_first to=26.6u
-let pulses = floor(pulse_area / (vsupply * 100n) + 0.5)
-let decisions = 0
+meas tran pulse_area integ v(cmp_clk) from=$&t_track to=$&t_release
+let decisions = floor(pulse_area / (vsupply * 100n) + 0.5)
 let k = 1
-while k le pulses
-  meas tran t_fall when v(cmp_clk)=$&vhalf fall=$&k td=$&t_first
+while k le decisions
+  meas tran t_fall when v(cmp_clk)=$&vhalf fall=$&k td=$&t_track
   meas tran decision find v(cmp) at=$&t_fall
   let sign = floor(decision / vsupply + 0.5)
   let t_code = t_fall + 250n
@@ -152,7 +156,6 @@ while k le pulses
     let last_move = t_code
   end
   let code_before = code_after
-  let decisions = k
   let k = k + 1
 end
 if flip lt 0 | last_move lt 0
@@ -160,17 +163,19 @@ if flip lt 0 | last_move lt 0
   quit 1
 end
 let decisions_to_recover = flip - 1
-let recovery_clocks = ceil((last_move - t_first) / 100n)
-meas tran code_end find v(code7) at=26.6u
+let recovery_clocks = ceil((last_move - t_track) / 100n)
+meas tran code_end find v(code7) at=$&t_release
 let steps_moved = code_end - code_done
 
 * RESIDUAL AFTER TRACK FALLS
-meas tran out18 avg vdiff from=27.6u to=27.8u
-meas tran out0 avg vdiff from=28.4u to=28.6u
+let t_from = t_gain0 - 200n
+meas tran out18 avg vdiff from=$&t_from to=$&t_gain0
+let t_from = t_stop - 200n
+meas tran out0 avg vdiff from=$&t_from to=$&t_stop
 let residual_18db_mv = out18 / 8 * 1000
 let residual_0db_mv = out0 * 1000
 let vdrift = v(xp) - v(xp_core)
-meas tran drift find vdrift at=26.6u
+meas tran drift find vdrift at=$&t_release
 let drift_at_pins_mv = drift * 9 / 8 * 1000
 
 echo "recovery_clocks = $&recovery_clocks"
