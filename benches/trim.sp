@@ -73,28 +73,26 @@ echo "fine_dnl_min_lsb = $&fine_dnl_min_lsb"
 echo "fine_dnl_max_lsb = $&fine_dnl_max_lsb"
 
 * SIX-BIT CODE, HALF CELL SET
-* These are the odd codes of the sweep above, the state that normal mode holds after done.
-dc vcode 1 127 2
-let pin_mv = (v(voutp) - v(voutn)) / 8 * 1000
-wrdata trim_out.txt pin_mv
-let zero_mv = (pin_mv[31] + pin_mv[32]) / 2
-let step_mv = (pin_mv[63] - pin_mv[0]) / 63
-let span_lo_mv = pin_mv[0] - zero_mv
-let span_hi_mv = pin_mv[63] - zero_mv
+* The odd codes of the sweep, the state that normal mode holds after done: six-bit code c is
+* seven-bit code 2 c + 1.
+let zero_mv = (fine_mv[63] + fine_mv[65]) / 2
+let step_mv = (fine_mv[127] - fine_mv[1]) / 63
+let span_lo_mv = fine_mv[1] - zero_mv
+let span_hi_mv = fine_mv[127] - zero_mv
 
 * DNL, each code's step against the mean
 let dnl_min_lsb = 1e9
 let dnl_max_lsb = -1e9
-let k = 0
-while k < 63
-  let dnl = (pin_mv[k+1] - pin_mv[k]) / step_mv - 1
+let k = 1
+while k < 127
+  let dnl = (fine_mv[k+2] - fine_mv[k]) / step_mv - 1
   if dnl lt dnl_min_lsb
     let dnl_min_lsb = dnl
   end
   if dnl gt dnl_max_lsb
     let dnl_max_lsb = dnl
   end
-  let k = k + 1
+  let k = k + 2
 end
 
 echo "step_mv = $&step_mv"

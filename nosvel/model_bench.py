@@ -177,7 +177,9 @@ def parameters_from_blocks(results):
     data = table(results["stage1"][1], "stage1_out.txt", ("current",))
     parameters["stage1"] = {"vin": data["scale"], "current": data["current"]}
 
-    parameters["trim_pin_mv"] = table(results["trim"][1], "trim_out.txt", ("pin_mv",))["pin_mv"]
+    # The six-bit levels with the half cell set are the odd codes of the seven-bit sweep.
+    fine = table(results["trim"][1], "trim_fine_out.txt", ("fine_mv",))["fine_mv"]
+    parameters["trim_pin_mv"] = fine[1::2]
     parameters["noise_in_nv"] = need(results["noise"][0], "vn_in_nv", "noise")
 
     printed = results["offset"][0]

@@ -9,8 +9,9 @@ the bench and one gap in the recovery budget are kept here.
 - The decision loop measured one falling edge of cmp_clk past the last decision. A measure
   that finds nothing voids a signoff run, so every corner failed with no figure. The loop now
   counts the cmp_clk pulses first, from the integral of cmp_clk, and stops there.
-- The trim bench's seven-bit sweep printed its figures after a second dc sweep, which starts a
-  new plot, and the fine figures were gone by then. They are printed before the second sweep.
+- The trim bench first ran a second dc sweep over the odd codes for its six-bit figures. That
+  sweep started a new plot, and the fine figures were gone by then. The six-bit figures and the
+  model's levels now come from the odd codes of the one seven-bit sweep.
 - The code was first decoded from the buffered trim pins. At the carry from 63 to 64 the seven
   buffers switch a few ps apart, and the decoded code showed 127 for an instant. The bench now
   decodes the bridge outputs, whose bits switch together. The DAC itself sees the buffered
