@@ -11,6 +11,7 @@ Nosvel VGA offset tracking after power-up, logic in the loop with a tracking cou
 .include ../ip/sa_comp.spice
 .param vdd=1.8
 .param drift=0.89m
+.param cm_shift=0
 .param t_track=5.62u
 .param t_release=26.62u
 .param t_gain0=27.8u
@@ -26,9 +27,9 @@ Ib vdd ibias 10u
 
 * MIXER
 * On (50 Ohm a side) through the search, off in the idle slot while track is high (1 MOhm
-* a side), and on again when track falls.
-Vsp sp 0 {vdd/2}
-Vsn sn 0 {vdd/2}
+* a side), and on again when track falls. cm_shift moves its common mode.
+Vsp sp 0 {vdd/2+cm_shift}
+Vsn sn 0 {vdd/2+cm_shift}
 Rsp sp vinp 1meg
 Rsn sn vinn 1meg
 Vmixer mixer_on 0 PWL(0 {vdd} {t_track} {vdd} {t_track+0.5n} 0 {t_release} 0 {t_release+0.5n} {vdd})

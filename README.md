@@ -148,6 +148,7 @@ Project rows, same run (signoff/vga.toml unless named):
 | residual_offset_yield_cm_low | share of 20 mismatch samples within +-2 mV, 1.62 V, -40 C, mixer CM at VDD/2 - 50 mV (ss_cold) | >= 0.95 | 1.0 (-0.76 to +0.85 mV) | met | extracted, kit buffers from schematic |
 | track_recovery_clocks | clocks from track rising to the last fine step towards the null, 1.0 mV step at the pins, count of 2 | <= 176 | 162 (tt, ss_cold) | met | extracted, kit buffers from schematic |
 | track_residual_18db | residual input offset at 18 dB after track falls, that step tracked | -0.5 to 0.5 mV | -0.198 mV (ss_cold) | met | extracted, kit buffers from schematic |
+| track_residual_18db_cm_low, _cm_high | same, mixer CM at VDD/2 -+ 50 mV | -0.5 to 0.5 mV | -0.186 mV (ss_cold, low edge), -0.205 mV (ss_cold, high edge) | met | extracted, kit buffers from schematic |
 | track_residual_18db_mismatch | same, 6 mismatch samples at ss_cold | -0.5 to 0.5 mV | -0.223 mV | met | extracted, kit buffers from schematic |
 | track_recovery_clocks_mismatch | recovery, 6 mismatch samples at ss_cold (stretch, printed only) | <= 176 | 194, 3 of 6 outside | missed, listed | extracted, kit buffers from schematic |
 | kick_residue | comparator kick left on the outputs at the next decision, 1.6 us later, at the pins | -10 to 10 uV | 0 uV (every corner) | met | extracted, kit buffer from schematic |
@@ -241,7 +242,8 @@ count of 32 and build/vga_cal_cosim_t2.so with a count of 2, passed to Verilator
 within 28.6 us of transient. The bench places vga_core and vga_fb as cells, with Vdrift in series
 with one OTA input. After the search, track rises with the source stepped by 0.89 mV and the
 mixer off (1 MOhm a side). Track falls 21 us later, the mixer turns on (50 Ohm a side), and
-the residual is read at 18 dB and then at 0 dB. The bench lists every decision and the code
+the residual is read at 18 dB and then at 0 dB. The bench takes the mixer's common mode as cm_shift,
+and the residual rows run at both edges of the input CM range too. The bench lists every decision and the code
 after it in its log.
 
 The kickback bench clocks the comparator on the VGA's outputs at 18 dB in the calibration

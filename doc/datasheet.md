@@ -141,7 +141,8 @@ Recovery counts the clocks from track rising to the last fine step towards the n
 is 176 clocks, 1.55 us of synchronisation and settling and five fine steps of two decisions each.
 The search leaves the code up to one fine step from the null, so a device whose search ends at
 the far edge needs one step more, six at ss_cold (194 clocks). Nominal devices take five steps or
-fewer at every corner. Of six mismatch samples at ss_cold, three took six steps, and the residual
+fewer at every corner and at both edges of the input CM range, where the residual moves by
+0.012 mV at most. Of six mismatch samples at ss_cold, three took six steps, and the residual
 at 18 dB stayed within -0.22 to +0.21 mV (doc/notes/tracking_bench.md). After the null the code
 toggles between two neighbours every 32 decisions in the product, so the residual that tracking
 holds lies within one fine step. At 0 dB the residual after tracking is budgeted as follows:
@@ -227,6 +228,7 @@ unless the row names fewer.
 | residual_offset_yield_cm_low | share of 20 mismatch samples within +-2 mV after calibration, 1.62 V, -40 C, input CM VDD/2 - 50 mV | >= 0.95 | 1.0 | ss_cold | extracted |
 | track_recovery_clocks | clocks from track rising to the last fine step towards the null, 1.0 mV step at the pins, count of 2 | <= 176 | 162 | tt, ss_cold | extracted |
 | track_residual_18db | residual input offset at 18 dB after track falls, 1.0 mV step tracked | +-0.5 mV | -0.198 mV | ss_cold | extracted |
+| track_residual_18db_cm_low, _cm_high | same, input CM at VDD/2 - 50 mV and + 50 mV | +-0.5 mV | -0.186 mV, -0.205 mV | ss_cold | extracted |
 | track_residual_18db_mismatch | same, 6 mismatch samples | +-0.5 mV | -0.223 mV | ss_cold | extracted |
 | track_recovery_clocks_mismatch | recovery, 6 mismatch samples (stretch) | <= 176 | 194, 3 of 6 outside | ss_cold | extracted |
 | kick_residue | comparator kick left on the outputs at the next decision, 1.6 us later, at the pins | +-10 uV | 0 uV | every corner | extracted |
