@@ -79,8 +79,8 @@ read. The datasheet gives the timing and the receiver's side of the contract.
 
 ## Results
 
-Run: `.ci/run` on a fresh clone with an empty HOME and the shared folder beside it, 2026-12-25,
-in 1355 s. signoff/vga.toml ends SIGNOFF PASS, with 60 of 60 spec items met and 4 of 4 faults
+Run: `.ci/run` on a fresh clone with an empty HOME and the shared folder beside it, 2026-12-26,
+in 1450 s. signoff/vga.toml ends SIGNOFF PASS, with 62 of 62 spec items met and 4 of 4 faults
 caught, and the four cell configurations end SIGNOFF PASS. In signoff/vga.toml all four cells
 (vga_core, vga_fb, vcm_ref and sa_comp) run from their layouts, extracted by Magic with
 capacitance only, with every group of identical parallel fingers merged into one card (`make
@@ -432,10 +432,10 @@ is signed off. Today every configuration in signoff/ ends SIGNOFF PASS.
 
 What is not met or not built yet is in signoff/pending, which `make test` prints. signoff/vga.toml
 runs beside the four cell configurations, which run one after another; each configuration's log
-is printed whole once all have ended. A whole `.ci/run` took 1355 s on 8 cores with the four
-corners (2026-12-25, the results table's run): signoff/vga.toml's spec items 1137 s, most of it
-the 92 calibration runs and the 10 tracking runs side by side with the model bench, and its four
-faults 172 s. The merged netlists made each simulation about five times faster than in the
+is printed whole once all have ended. A whole `.ci/run` took 1450 s on 8 cores with the four
+corners (2026-12-26, the results table's run): signoff/vga.toml's spec items 1266 s, most of it
+the 92 calibration runs and the 18 tracking runs side by side with the model bench, and its four
+faults 143 s. The merged netlists made each simulation about five times faster than in the
 3231 s run before them (doc/notes/simulation_time.md).
 
 Outside CI:
@@ -491,10 +491,10 @@ Outside CI:
 - CPU time on the schematic core (2026-12-24, 8 cores, one ngspice thread a run): one cal run at ss_cold,
   `signoff sim signoff/vga.toml cal --corner ss_cold --samples 0`, 29 s; one SFDR run,
   `signoff sim signoff/vga.toml sfdr --corner tt`, 10.6 s.
-- CI: the whole `.ci/run` on a fresh clone with an empty HOME took 1355 s of wall time with
-  the four corners, the merged netlists and the tracking mode (2026-12-25, results table above;
-  1395 s in the run before it, which lacked the row kick_residue and so skipped the kickback
-  bench; 1084 s before the tracking mode, and 977 s with eight comparator seeds in the model
+- CI: the whole `.ci/run` on a fresh clone with an empty HOME took 1450 s of wall time with
+  the four corners, the merged netlists and the tracking mode (2026-12-26, results table above;
+  1355 s before the track bench ran at the edges of the input CM range, and 1395 s before the
+  row kick_residue, without which the kickback bench was skipped; 1084 s before the tracking mode, and 977 s with eight comparator seeds in the model
   bench and no ac or noise runs at the edges of the input CM range), and 3231 s with
   every finger simulated (2026-12-25, crossing runs beside it). With three corners and all four cells
   drawn it took 1534 s, with only the core drawn 1430 s, before the model and the flow 1147 to

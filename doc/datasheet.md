@@ -169,7 +169,7 @@ of its input pair at the start of evaluation.
 
 ## Characteristics
 
-One run made every figure below: `.ci/run` on a fresh clone, 2026-12-25, in 1355 s.
+One run made every figure below: `.ci/run` on a fresh clone, 2026-12-26, in 1450 s.
 signoff/vga.toml and the four cell configurations ended SIGNOFF PASS. "Extracted" means the four
 cells (vga_core, vga_fb, vcm_ref, sa_comp) from their layouts, extracted by Magic with
 capacitance only and simulated with identical parallel fingers merged into one instance. The

@@ -19,8 +19,8 @@ before its own edge, and each later baseline with the first one, so that any tai
 over the decisions shows as a residue. Differential figures at the outputs are referred to the
 pins by dividing by 8.
 
-All figures below come from the kickback bench at the four corners in the CI run of 2026-12-25
-(`.ci/run` on a fresh clone, signoff/vga.toml), with the extracted cells (merged fingers, `make
+All figures below come from the kickback bench at the four corners in the CI runs of 2026-12-25
+and 2026-12-26 (`.ci/run` on a fresh clone, signoff/vga.toml), which gave the same figures, with the extracted cells (merged fingers, `make
 simulated`). A run takes about 25 s.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
