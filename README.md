@@ -61,7 +61,7 @@ above the crossover, so the loop holds its margin from an ideal source to a mixe
 | voutp, voutn | out | differential output, 2 pF per side, common mode VDD/2 |
 | vdd, vss | supply | 1.62 to 1.98 V |
 | ibias | in | 10 uA reference current |
-| en | in | enable; low turns every bias off |
+| en | in | enable; low turns the bias off, but is no power-down after calibration: the gain switches stay closed, the stage-1 outputs float, and the output stage can still draw supply current and drive the outputs |
 | g_sel0..g_sel3 | in | one-hot tap select: 0, 6, 12, 18 dB |
 | cal | in | high during calibration and tracking |
 | trim0..trim5 | in | trim DAC code, trim5 the MSB |
@@ -110,7 +110,7 @@ extracted in those runs too.
 | noise_18db | input noise at 1 MHz, 18 dB, .noise (stretch) | <= 14 nV/rtHz | 12.9 (ss_hot) | met | extracted |
 | phase_margin_dm | differential loop at 0 dB, 0 Ohm source, broken at the core's ports | >= 55 deg | 75.5 deg (ff_hot) | met | extracted |
 | phase_margin_cm | CMFB loop, broken inside the core, worst of the four gains at 0 Ohm and 2.5 kOhm | >= 55 deg | 63.9 deg (ff_hot) | met | schematic cells of the core, extracted vga_fb and vcm_ref |
-| cm_settling | output CM within 5 mV, from enable | <= 1 us | 0.614 us (ss_hot) | met | extracted, kit buffers from schematic |
+| cm_settling | output CM within 5 mV, from enable with both outputs discharged to 0 V | <= 1 us | 0.614 us (ss_hot) | met | extracted, kit buffers from schematic |
 | model_sfdr_agreement | model SFDR less transistor SFDR, same tone and record | +-3 dB | -2.56 dB (ff_hot) | met | model against extracted |
 | logic_bench | failures of the logic bench | 0 | 0 | met | RTL, Icarus |
 | logic_reset | unknown outputs after reset | 0 | 0 | met | RTL, Icarus |
@@ -162,8 +162,8 @@ Project rows, same run (signoff/vga.toml unless named):
 | vcm_error_mv (vcm_ref.toml) | vcm less VDD/2 | +-5 mV | +2.71 mV (ff_hot) | met | extracted vcm_ref alone |
 
 The stb bench steps all four gains at 0 Ohm, 2.5 kOhm and 1 MOhm a side, for the differential
-loop and for the CM loop of its copy from the core's cells, and prints the differential loop's
-gain margin in each case. Phase margins in degrees, worst of the four gains unless named:
+loop and for the CM loop of its copy from the core's schematic cells (without the core's
+layout parasitics), and prints the differential loop's gain margin in each case. Phase margins in degrees, worst of the four gains unless named:
 
 | corner | DM, 0 Ohm | DM, 2.5 kOhm | DM, open | 18 dB, open | CM, 0 Ohm and 2.5 kOhm | CM, open | gain margin (dB) | CM step overshoot, 0 Ohm / open | CM step settling to 1%, 0 Ohm / open |
 |---|---|---|---|---|---|---|---|---|---|
@@ -368,10 +368,11 @@ are the drawn ones. `make doc/CELL_layout.png` redraws a picture with layout/plo
 
 `make crossings` runs cal, sfdr, stb, startup, startup_recovery, headroom, trim and track through
 `signoff sim signoff/crossings.toml BENCH --corner CORNER --samples 0`, and headroom and cal again
-at both edges of the input CM range, four runs at a time. The corners are sf and fs with 1.62 V
-and -40 C (sf_cold, fs_cold), ff with 1.62 V and 85 C (ff_low_hot) and ff with 1.98 V and -40 C
-(ff_cold), where the loop is fastest. signoff records these corners and judges none of them; the
-limits in the last column are the specification's and the project's. crossings.toml simulates
+at both edges of the input CM range, four runs at a time. The corners are sf with high R and C
+and fs with low R and C, both at 1.62 V and -40 C (sf_cold, fs_cold), ff with high R and C at
+1.62 V and 85 C (ff_low_hot), and ff with low R and C at 1.98 V and -40 C (ff_cold), where the
+loop is fastest. signoff records these corners and judges none of them; the limits in the
+last column are the specification's and the project's. crossings.toml simulates
 Magic's extraction finger by finger, so these runs also stand beside the merged netlists of
 signoff/vga.toml. The figures below come from the target's own command on the design of the
 results table (2026-12-25, all four cells extracted, 17 minutes of wall time), except the trim
@@ -391,7 +392,7 @@ listed in signoff/pending.
 | gain margin, worst gain and source (dB) | 11.8 | 15.3 | 16.0 | 16.1 | >= 10 | extracted |
 | phase margin, CM, 0 Ohm and 2.5 kOhm / open (deg) | 76.3 / 75.4 | 62.2 / 60.2 | 72.5 / 71.3 | 64.4 / 62.6 | >= 55 | schematic cells of the core |
 | CM step overshoot, 0 Ohm / open (%) | 4.8 / 5.9 | 11.9 / 17.2 | 5.8 / 7.7 | 10.7 / 14.5 | | extracted |
-| CM settling from enable (us) | 0.593 | 0.627 | 0.593 | 0.570 | <= 1 | extracted |
+| CM settling from enable, outputs at 0 V (us) | 0.593 | 0.627 | 0.593 | 0.570 | <= 1 | extracted |
 | 0 dB recovery from 0 V outputs | 1 | 1 | 1 | 1 | >= 1 | extracted |
 | main tail V_DS, mixer at VDD/2 (V) | 0.304 | 0.232 | 0.381 | 0.471 | >= 0.2 | extracted |
 | same, mixer at VDD/2 - 50 mV / + 50 mV (V) | 0.260 / 0.307 | 0.191 / 0.232 | 0.336 / 0.384 | 0.428 / 0.471 | >= 0.2 | extracted |
@@ -442,8 +443,9 @@ Outside CI:
 
     make switch   # R_on of the input switch against node voltage, ss, 1.62 V, -40 C
     make blocks   # the comparator and vcm_ref block benches
-    make crossings  # cal, sfdr, stb, startup, startup_recovery, headroom, trim and track at sf and fs, 1.62 V, -40 C,
-                    # ff, 1.62 V, 85 C and ff, 1.98 V, -40 C; headroom and cal at both edges of the input CM range too
+    make crossings  # cal, sfdr, stb, startup, startup_recovery, headroom, trim and track at sf (high R and C) and fs (low R and C),
+                    # 1.62 V, -40 C, ff (high R and C), 1.62 V, 85 C and ff (low R and C), 1.98 V, -40 C; headroom and cal
+                    # at both edges of the input CM range too
     make plots    # the datasheet's curves in doc/ from build/signoff/vga/spec (installs matplotlib in build/venv)
 
 ## Records

@@ -23,7 +23,7 @@ drawn, and every figure below comes from their extracted netlists unless it says
 | voutp, voutn | out | differential output, 2 pF per side, common mode VDD/2 |
 | vdd, vss | supply | 1.62 to 1.98 V |
 | ibias | in | 10 uA reference current into the pin |
-| en | in | enable; low turns every bias off |
+| en | in | enable; low turns the bias off. Not a power-down once calibration is done: vga_cal then keeps the gain switches closed, the stage-1 outputs float, and the output stage can still draw supply current and drive the outputs |
 | g_sel0..g_sel3 | in | one-hot gain select: 0, 6, 12, 18 dB (from vga_cal) |
 | cal | in | high during calibration and tracking: inputs opened, calibration resistors in (from vga_cal) |
 | trim0..trim5 | in | trim DAC code, trim5 the MSB (from vga_cal) |
@@ -58,8 +58,8 @@ the drawn array (`signoff run signoff/vga_fb.toml`, all four taps printed).
 Every row holds with the mixer's common mode anywhere from VDD/2 - 50 mV to VDD/2 + 50 mV. The
 low edge sets the main tail's headroom: at ss, 1.62 V and -40 C it keeps 0.202 V across it
 against the 0.2 V that the project holds it to (row tail_headroom_cm_low), because the input
-pair sits in an isolated p-well with its bulk on the tail. At fs, 1.62 V and -40 C, outside the
-signed-off corners, it keeps 0.191 V. At either edge the 18 dB bandwidth is 4.44 MHz or more
+pair sits in an isolated p-well with its bulk on the tail. At fs with low R and C, 1.62 V and
+-40 C, outside the signed-off corners, it keeps 0.191 V. At either edge the 18 dB bandwidth is 4.44 MHz or more
 (ss_hot), the SFDR at 18 dB at the low edge stays above 85 dBc at every corner, the noise moves
 by under 0.02 nV/rtHz, and the residual offset after calibration moves by less than 3 uV. At the high edge the input switch at the
 OTA input is the part that limits the range. At ss, 1.62 V and -40 C it reads
@@ -73,7 +73,8 @@ all four gains.
 
 ## Power-up sequence
 
-1. Apply vdd and ibias with en low. Every bias is off, and the operating point is defined.
+1. Apply vdd and ibias with en low. Every bias is off, and the operating point is defined. The
+   stage-1 outputs float and leave the output PMOS devices on, so the outputs sit near VDD.
 2. Hold rst_n low for at least two rising clk edges, then release it.
 3. Raise en. vga_cal synchronises it in two clocks, sets 18 dB and calibration mode, and lets
    the amplifier settle for 12 clocks.
@@ -82,8 +83,13 @@ all four gains.
 5. At done (52 clocks after reset release in the benches, 5.2 us) cal falls, trim_half rises and
    moves the code by half a step, cmp_clk stops, and g_sel follows gain[1:0].
 
-The code is kept until rst_n is asserted again, and only tracking moves it. The output common mode settles within 0.62 us of
-en at the slowest corner (ss_hot).
+The code is kept until rst_n is asserted again, and only tracking moves it. With both outputs
+discharged to 0 V before en rises, the output common mode comes within 5 mV of its final value
+within 0.614 us of en at the four signed-off corners, in normal mode at 0 dB and in the
+calibration configuration (startup bench, row cm_settling). From the state that step 1 leaves,
+outputs near VDD, it takes longer. After done, en low turns the bias off but is no power-down:
+vga_cal keeps g_sel on gain[1:0] and cal low, so the gain switches stay closed, the stage-1
+outputs float, and the output stage can still draw supply current and drive the outputs.
 
 ## Offset tracking
 
@@ -117,7 +123,8 @@ The receiver must keep to these rules:
   in all. A receiver without idle slots gets no tracking, and its code stays at the power-up
   result.
 - While track or en is low the counter and the code hold. A decision read in the two clocks
-  before vga_cal sees en fall is dropped, so a dropped en never moves the code.
+  before vga_cal sees en fall is dropped, so a dropped en never moves the code. en low after
+  done is no power-down (see the power-up sequence).
 - The mixer's own DC offset is not tracked. The input switches are open while tracking, so the
   mixer's offset m passes with the gain and stays m at the pins at every gain.
 
@@ -126,8 +133,8 @@ input. The source steps by 0.89 mV (1.0 mV at the pins at 18 dB) when track rise
 The pins are driven through 1 MOhm a side, a mixer that is off, while track is high, and through
 50 Ohm after it falls. The logic is vga_cal built with a count of 2 in place of 32, so a fine
 step takes two decisions. Figures from `signoff sim signoff/vga.toml track` and `trim` at each
-corner (extracted cells, 2026-12-25), and the last row from `make crossings` at sf, 1.62 V,
--40 C, where the fine step is smallest:
+corner (extracted cells, 2026-12-25), and the last row from `make crossings` at sf with high R
+and C, 1.62 V, -40 C, where the fine step is smallest:
 
 | corner | fine step at the pins, 18 dB (mV) | fine DNL (LSB) | decisions to the null | recovery (clocks) | residual after track falls, 18 dB (mV) | same, 0 dB (mV) |
 |---|---|---|---|---|---|---|
@@ -135,7 +142,7 @@ corner (extracted cells, 2026-12-25), and the last row from `make crossings` at 
 | ss_cold | 0.229 | -0.099 to +0.018 | 10 | 162 | -0.198 | -0.354 |
 | ss_hot | 0.308 | -0.073 to +0.018 | 8 | 130 | +0.076 | +0.135 |
 | ff_hot | 0.308 | -0.036 to +0.018 | 8 | 130 | +0.086 | +0.155 |
-| sf, 1.62 V, -40 C | 0.225 | -0.100 to +0.018 | 10 | 162 | -0.213 | -0.382 |
+| sf, high R and C, 1.62 V, -40 C | 0.225 | -0.100 to +0.018 | 10 | 162 | -0.213 | -0.382 |
 
 Recovery counts the clocks from track rising to the last fine step towards the null. Its budget
 is 176 clocks, 1.55 us of synchronisation and settling and five fine steps of two decisions each.
@@ -196,7 +203,7 @@ unless the row names fewer.
 | noise_18db | input noise density at 1 MHz, 18 dB, .noise (stretch) | <= 14 nV/rtHz | 12.9 nV/rtHz | ss_hot | extracted |
 | phase_margin_dm | differential loop at 0 dB, 0 Ohm source | >= 55 deg | 75.5 deg | ff_hot | extracted |
 | phase_margin_cm | CMFB loop, every gain, 0 Ohm and 2.5 kOhm | >= 55 deg | 63.9 deg | ff_hot | schematic cells of the core |
-| cm_settling | output CM within 5 mV, from enable | <= 1 us | 0.614 us | ss_hot | extracted |
+| cm_settling | output CM within 5 mV, from enable with both outputs discharged to 0 V | <= 1 us | 0.614 us | ss_hot | extracted |
 | model_sfdr_agreement | model SFDR less transistor SFDR, same tone and record | +-3 dB | -2.56 dB | ff_hot | model against extracted |
 | logic_bench | failures of the logic bench | 0 | 0 | RTL | Icarus |
 | logic_reset | unknown outputs after reset | 0 | 0 | RTL | Icarus |
@@ -271,10 +278,13 @@ bench, extracted, at 18 dB referred to the pins):
 
 The loop is checked at 0 Ohm, 2.5 kOhm and 1 MOhm a side, at all four gains, in the same run.
 The CM copy of the loop is stepped the same way, and each differential case prints its gain
-margin. The CM step is a 5 uA step into both outputs. Margins in degrees, worst of the four
-gains unless named:
+margin. The CM loop is broken at the OTA outputs inside the core, which the extracted netlist
+does not expose, so the CM margins come from a copy of the core built from its schematic cells
+(with the extracted vga_fb and vcm_ref) and do not include the core's layout parasitics. Every
+other column comes from the extracted cells. The CM step is a 5 uA step into both outputs.
+Margins in degrees, worst of the four gains unless named:
 
-| corner | 0 Ohm | 2.5 kOhm | open input | 18 dB, open input | CM, open input | gain margin | CM step overshoot, 0 Ohm / open | CM step settling to 1%, 0 Ohm / open |
+| corner | 0 Ohm | 2.5 kOhm | open input | 18 dB, open input | CM, open input (schematic core) | gain margin | CM step overshoot, 0 Ohm / open | CM step settling to 1%, 0 Ohm / open |
 |---|---|---|---|---|---|---|---|---|
 | tt | 87.4 | 79.6 | 71.0 | 71.0 | 67.9 | 15.7 dB | 7.6 / 10.4 % | 119 / 160 ns |
 | ss_cold | 94.6 | 87.2 | 79.8 | 88.4 | 73.6 | 10.6 dB | 5.2 / 6.7 % | 129 / 128 ns |
@@ -282,9 +292,10 @@ gains unless named:
 | ff_hot | 75.5 | 65.7 | 55.9 | 56.9 | 61.7 | 18.1 dB | 10.4 / 15.1 % | 164 / 167 ns |
 
 At the crossings of the ranges (`make crossings`, outside CI, extracted cells), the worst gain
-with an open input gave 76.4 deg at sf, 1.62 V, -40 C, 61.1 deg at fs, 1.62 V, -40 C, 76.0 deg
-at ff, 1.62 V, 85 C and 64.6 deg at ff, 1.98 V, -40 C. The gain margin was 11.8 dB or more, and
-the CM loop with an open input 60.2 deg or more (fs, 1.62 V, -40 C).
+with an open input gave 76.4 deg at sf with high R and C, 1.62 V, -40 C, 61.1 deg at fs with
+low R and C, 1.62 V, -40 C, 76.0 deg at ff with high R and C, 1.62 V, 85 C and 64.6 deg at ff
+with low R and C, 1.98 V, -40 C. The gain margin was 11.8 dB or more, and the CM loop with an
+open input 60.2 deg or more (fs with low R and C, 1.62 V, -40 C; schematic cells of the core).
 
 ## Curves
 
