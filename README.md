@@ -163,7 +163,8 @@ Project rows, same run (signoff/vga.toml unless named):
 
 The stb bench steps all four gains at 0 Ohm, 2.5 kOhm and 1 MOhm a side, for the differential
 loop and for the CM loop of its copy from the core's schematic cells (without the core's
-layout parasitics), and prints the differential loop's gain margin in each case. Phase margins in degrees, worst of the four gains unless named:
+layout parasitics), and prints the differential loop's gain margin in each case. Phase margins
+in degrees, worst of the four gains unless named:
 
 | corner | DM, 0 Ohm | DM, 2.5 kOhm | DM, open | 18 dB, open | CM, 0 Ohm and 2.5 kOhm | CM, open | gain margin (dB) | CM step overshoot, 0 Ohm / open | CM step settling to 1%, 0 Ohm / open |
 |---|---|---|---|---|---|---|---|---|---|

@@ -59,8 +59,8 @@ Every row holds with the mixer's common mode anywhere from VDD/2 - 50 mV to VDD/
 low edge sets the main tail's headroom: at ss, 1.62 V and -40 C it keeps 0.202 V across it
 against the 0.2 V that the project holds it to (row tail_headroom_cm_low), because the input
 pair sits in an isolated p-well with its bulk on the tail. At fs with low R and C, 1.62 V and
--40 C, outside the signed-off corners, it keeps 0.191 V. At either edge the 18 dB bandwidth is 4.44 MHz or more
-(ss_hot), the SFDR at 18 dB at the low edge stays above 85 dBc at every corner, the noise moves
+-40 C, outside the signed-off corners, it keeps 0.191 V. At either edge the 18 dB bandwidth is
+4.44 MHz or more (ss_hot), the SFDR at 18 dB at the low edge stays above 85 dBc at every corner, the noise moves
 by under 0.02 nV/rtHz, and the residual offset after calibration moves by less than 3 uV. At the high edge the input switch at the
 OTA input is the part that limits the range. At ss, 1.62 V and -40 C it reads
 61.1 Ohm with its node at VDD/2, 28.8 Ohm at the low edge and 137.9 Ohm at the high edge (`make
